@@ -1,0 +1,47 @@
+# teal-vernier build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+HOME ?= /tmp
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_ctl.sv rtl/tdc_ctl_cosim.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all cells rtl test unit signoff convert review clean
+
+all: cells rtl
+
+# Netlist every leaf cell from its xschem schematic
+cells: $(CELL_NETLISTS)
+
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+build/cells:
+	mkdir -p $@
+
+# Conversion control for d_cosim
+rtl: build/ctl.vvp
+
+build/ctl.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Measurement code
+unit:
+	python3 -m pytest -q tests
+
+# Every configuration, whole
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: all unit signoff
+
+clean:
+	rm -rf build

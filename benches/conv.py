@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# Whole-circuit conversion bench
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from tdcbench import codes, edges, lock, sim  # noqa: E402
+
+START = 4e-9
+SETTLE = 10e-9
+
+
+def stop_wave(stops, vdd):
+    """PWL points of the STOP pin source: 30 ps edges, 2 ns high."""
+    points = []
+    for time in stops:
+        points += [(time, 0), (time + 30e-12, vdd), (time + 2e-9, vdd), (time + 2.03e-9, 0)]
+    return " ".join(f"{time * 1e9:.4f}n {volts:g}" for time, volts in points)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("interval", type=float, help="first STOP after START, ns")
+    parser.add_argument("--second", type=float, help="second STOP after the first, ns")
+    parser.add_argument("--power", action="store_true", help="print the mean supply power")
+    args = parser.parse_args()
+    corner = sim.Corner()
+
+    # Locked control voltage at this corner
+    vlock, _, _ = lock.locked_vtune(corner)
+    print(f"vctrl_lock_v = {vlock:.5f}")
+
+    # Whole circuit from the locked vctrl
+    stops = [START + args.interval * 1e-9]
+    if args.second is not None:
+        stops.append(stops[0] + args.second * 1e-9)
+    vvp = sim.ROOT / "build" / "ctl.vvp"
+    if not vvp.exists():
+        raise SystemExit(f"{vvp} is missing: run make first")
+    body = sim.deck_body("benches/conv.sp", {"tflop": f"{corner.flop_delay:.4g}", "vlock": f"{vlock:.6f}",
+                                              "tstart": f"{START:.4g}", "tstop": f"{stops[-1] + SETTLE:.4g}"})
+    # ngspice lowers the case of sim_args, so the logic is linked into the run folder
+    link = corner.folder / "ctl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    body = body.replace("@stop_wave@", stop_wave(stops, corner.vdd)).replace("@vvp@", "./ctl.vvp")
+    sim.run(corner, "conversion", body)
+
+    # Intervals at the pins, codes from the logic
+    time, (start, stop, current, _) = sim.read_wrdata(corner.folder / "pins.txt", 4)
+    half = corner.vdd / 2
+    t_start = edges.first_after(edges.crossings(time, start, half, "rise"), 0)
+    stop_edges = edges.crossings(time, stop, half, "rise")
+    if len(stop_edges) != len(stops):
+        raise SystemExit(f"{len(stop_edges)} STOP edges at the pin, {len(stops)} driven")
+    changes = codes.read_vcd((corner.folder / "codes.vcd").read_text())
+    coarse = 0
+    last_valid = 0.0
+    for index, t_stop in enumerate(stop_edges):
+        interval = t_stop - t_start
+        if codes.final(changes, f"valid{index}") != "1":
+            raise SystemExit(f"hit {index} never became valid")
+        last_valid = max(last_valid, codes.rise_time(changes, f"valid{index}"))
+        code = codes.word(changes, f"code{index}", 13)
+        error = codes.error_lsb(code, interval)
+        coarse += codes.is_coarse_error(code, interval)
+        suffix = "" if index == 0 else str(index + 1)
+        print(f"interval{suffix}_ns = {interval * 1e9:.5f}")
+        print(f"code{suffix} = {code}")
+        print(f"hit_error{suffix} = {codes.final(changes, f'error{index}')}")
+        print(f"error{suffix}_lsb = {error:.4f}")
+    print(f"coarse_errors = {coarse}")
+
+    # Mean supply power from START to the last valid code
+    if args.power:
+        power = edges.mean_power(time, current, corner.vdd, t_start, last_valid)
+        print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

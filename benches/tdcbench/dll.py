@@ -1,0 +1,38 @@
+# Replica-line delay and lock figures
+import numpy as np
+
+from . import edges
+
+
+def line_delays(time, ref, fb, level):
+    """Each launched pulse's delay from the line input tap to its output tap, with the launch times.
+
+    The k-th output edge belongs to the k-th input edge, because the line neither drops nor adds pulses."""
+    launched = edges.crossings(time, ref, level, "rise")
+    arrived = edges.crossings(time, fb, level, "rise")
+    arrived = arrived[arrived > launched[0]] if launched.size else arrived
+    count = min(launched.size, arrived.size)
+    if count < 2:
+        raise ValueError(f"only {count} pulses crossed the line")
+    return launched[:count], arrived[:count] - launched[:count]
+
+
+def lock_time(launch, delay, target, tolerance, settle_window):
+    """Time after which every delay stays within tolerance of target, or None when the run ends first.
+
+    The last settle_window of the run must be inside the tolerance for the loop to count as locked."""
+    launch, delay = np.asarray(launch), np.asarray(delay)
+    outside = np.nonzero(np.abs(delay - target) > tolerance)[0]
+    locked_at = launch[0] if outside.size == 0 else launch[outside[-1] + 1] if outside[-1] + 1 < launch.size else None
+    if locked_at is None or launch[-1] - locked_at < settle_window:
+        return None
+    return float(locked_at)
+
+
+def period_error(launch, delay, target, window):
+    """Distance of the mean delay over the last window of launches from target."""
+    launch, delay = np.asarray(launch), np.asarray(delay)
+    last = launch >= launch[-1] - window
+    if last.sum() < 2:
+        raise ValueError("the window holds fewer than two pulses")
+    return abs(float(np.mean(delay[last])) - target)

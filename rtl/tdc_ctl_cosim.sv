@@ -1,0 +1,22 @@
+// Co-simulation wrapper of the conversion control
+`timescale 1ps/1ps
+module tdc_ctl_cosim #(
+  parameter int N_OFFSET = 8
+) (
+  input  logic [0:22] din,
+  output logic [0:35] dout
+);
+
+  tdc_ctl #(.N_OFFSET(N_OFFSET)) control (
+    .clk(din[0]), .rst_n(din[1]), .run(din[2]), .hit(din[3]), .halt(din[4]),
+    .strobe1(din[5]), .strobe2(din[6]), .x_b1(din[7]), .y_b1(din[8]),
+    .x_low({din[10], din[9]}), .y_low({din[12], din[11]}),
+    .phase({din[16], din[15], din[14], din[13]}),
+    .laps({din[19], din[18], din[17]}), .pattern({din[22], din[21], din[20]}),
+    .ring_rn(dout[0]), .gate_rn(dout[1]), .reopen(dout[2]), .fine_clr(dout[3]), .count_rn(dout[4]),
+    .code0(dout[5:17]),
+    .code1(dout[18:30]),
+    .valid0(dout[31]), .valid1(dout[32]), .error0(dout[33]), .error1(dout[34]), .busy(dout[35])
+  );
+
+endmodule

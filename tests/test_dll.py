@@ -1,0 +1,63 @@
+# Replica-line lock measurement
+import numpy as np
+import pytest
+
+from tdcbench import dll
+
+
+def square(time, edges_at, width=100e-12, vdd=1.2):
+    value = np.zeros_like(time)
+    for edge in edges_at:
+        value[(time >= edge) & (time < edge + width)] = vdd
+    return value
+
+
+def test_delays_pair_each_pulse_with_its_launch():
+    time = np.arange(0, 4e-9, 1e-12)
+    launched = np.arange(0.1e-9, 3.0e-9, 0.4e-9)
+    arrived = launched + np.linspace(300e-12, 390e-12, launched.size)
+    launch, delay = dll.line_delays(time, square(time, launched), square(time, arrived), 0.6)
+    assert launch == pytest.approx(launched[:launch.size], abs=2e-12)
+    assert delay == pytest.approx(np.linspace(300e-12, 390e-12, launched.size)[:delay.size], abs=2e-12)
+
+
+def test_swapped_taps_do_not_give_the_same_delays():
+    time = np.arange(0, 3e-9, 1e-12)
+    launched = np.arange(0.1e-9, 2.5e-9, 0.4e-9)
+    launch, delay = dll.line_delays(time, square(time, launched + 300e-12), square(time, launched), 0.6)
+    assert np.all(delay > 0) and not np.allclose(delay, 300e-12, atol=5e-12)
+
+
+def test_too_few_pulses_fail():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        dll.line_delays(time, square(time, [0.1e-9]), square(time, [0.5e-9]), 0.6)
+
+
+def test_lock_time_is_the_last_excursion():
+    launch = np.arange(0, 100) * 1e-9
+    delay = np.full(100, 400e-12)
+    delay[:30] = 380e-12
+    delay[50] = 403e-12
+    assert dll.lock_time(launch, delay, 400e-12, 2e-12, 20e-9) == pytest.approx(51e-9)
+    delay[50] = 397e-12
+    assert dll.lock_time(launch, delay, 400e-12, 2e-12, 20e-9) == pytest.approx(51e-9)
+    delay[50] = 400e-12
+    assert dll.lock_time(launch, delay, 400e-12, 2e-12, 20e-9) == pytest.approx(30e-9)
+
+
+def test_no_lock_inside_the_run():
+    launch = np.arange(0, 100) * 1e-9
+    delay = np.full(100, 400e-12)
+    delay[90] = 410e-12
+    assert dll.lock_time(launch, delay, 400e-12, 2e-12, 20e-9) is None
+    delay[:] = 390e-12
+    assert dll.lock_time(launch, delay, 400e-12, 2e-12, 20e-9) is None
+
+
+def test_period_error_both_signs():
+    launch = np.arange(0, 100) * 1e-9
+    assert dll.period_error(launch, np.full(100, 401.5e-12), 400e-12, 20e-9) == pytest.approx(1.5e-12)
+    assert dll.period_error(launch, np.full(100, 398.0e-12), 400e-12, 20e-9) == pytest.approx(2.0e-12)
+    with pytest.raises(ValueError):
+        dll.period_error(launch[:1], np.full(1, 400e-12), 400e-12, 20e-9)
