@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
 HOME ?= /tmp
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))

@@ -49,12 +49,15 @@ aout [d_ring_rn d_gate_rn d_reopen d_fine_clr d_count_rn] [ring_rn_l gate_rn_l r
 .ic v(vctrl)={vlock}
 
 .save v(start) v(stop) i(vdd) v(vctrl) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
+.save v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4)
+.save v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
 .tran 0.5p {tstop} 0 0.5p
 
 .control
 run
 wrdata pins.txt v(start) v(stop) i(vdd) v(vctrl)
 wrdata phases.txt v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
+wrdata vernier.txt v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4) v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
 eprvcd code0_0 code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9 code0_10 code0_11 code0_12 code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9 code1_10 code1_11 code1_12 valid0 valid1 error0 error1 busy > codes.vcd
 .endc
 .end

@@ -1,7 +1,8 @@
-# Locked control voltage by bisection on the replica line
+# Locked control voltage by a bracketing search on the replica line
 from . import sim
 
 PERIOD_PS = 400.0
+TOLERANCE_PS = 0.25
 
 
 def line_delay(corner, vtune, tag):
@@ -11,8 +12,15 @@ def line_delay(corner, vtune, tag):
     return line
 
 
-def locked_vtune(corner, steps=7):
-    """Bisect vctrl for a 400 ps line, then interpolate inside the last bracket.
+def next_point(low, high, slow, fast, halve):
+    """The next control voltage: the bracket's midpoint, or false position inside it."""
+    if halve:
+        return 0.5 * (low + high)
+    return low + (high - low) * (slow - PERIOD_PS) / (slow - fast)
+
+
+def locked_vtune(corner, steps=6):
+    """Search vctrl for a 400 ps line: two halvings of the bracket, then false position.
 
     Returns the locked vctrl and the line delays at vctrl = vdd and vctrl = 0."""
     low, high = 0.0, corner.vdd
@@ -21,12 +29,15 @@ def locked_vtune(corner, steps=7):
     if not fast <= PERIOD_PS <= slow:
         raise SystemExit(f"the replica line spans {fast:.1f} to {slow:.1f} ps and cannot reach {PERIOD_PS:.0f} ps")
     for step in range(steps):
-        middle = 0.5 * (low + high)
-        delay = line_delay(corner, middle, f"step{step}")
-        print(f"  vtune {middle:.4f} V: {delay:.2f} ps", flush=True)
+        vtune = next_point(low, high, slow, fast, step < 2)
+        delay = line_delay(corner, vtune, f"step{step}")
+        print(f"  vtune {vtune:.4f} V: {delay:.2f} ps", flush=True)
+        if abs(delay - PERIOD_PS) < TOLERANCE_PS:
+            break
         if delay > PERIOD_PS:
-            low, slow = middle, delay
+            low, slow = vtune, delay
         else:
-            high, fast = middle, delay
-    vtune = low + (high - low) * (slow - PERIOD_PS) / (slow - fast)
+            high, fast = vtune, delay
+    else:
+        vtune = next_point(low, high, slow, fast, False)
     return vtune, shortest, longest

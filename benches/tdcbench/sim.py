@@ -53,8 +53,10 @@ def run(corner, name, body, minutes=30):
     deck.write_text(f"* {name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
     started = time.time()
     print(f"running {name} ...", flush=True)
+    # One thread a run, the kit's compiled models included
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                          timeout=minutes * 60)
+                          timeout=minutes * 60, env=environment)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERRORS.search(log):

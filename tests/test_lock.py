@@ -1,0 +1,39 @@
+# Bracketing search for the locked control voltage
+import pytest
+
+from tdcbench import lock
+
+
+class Corner:
+    vdd = 1.2
+
+
+def fake_line(monkeypatch, law):
+    calls = []
+
+    def delay(corner, vtune, tag):
+        calls.append(vtune)
+        return law(vtune)
+
+    monkeypatch.setattr(lock, "line_delay", delay)
+    return calls
+
+
+def test_finds_the_400_ps_point_of_a_curved_law(monkeypatch):
+    calls = fake_line(monkeypatch, lambda v: 600.0 - 300.0 * v + 40.0 * v * v)
+    vtune, shortest, longest = lock.locked_vtune(Corner())
+    assert 600.0 - 300.0 * vtune + 40.0 * vtune ** 2 == pytest.approx(400.0, abs=0.3)
+    assert (shortest, longest) == (pytest.approx(600 - 360 + 57.6), 600.0)
+    assert len(calls) <= 8
+
+
+def test_law_the_other_way_round_is_not_found(monkeypatch):
+    fake_line(monkeypatch, lambda v: 200.0 + 300.0 * v)
+    with pytest.raises(SystemExit):
+        lock.locked_vtune(Corner())
+
+
+def test_line_that_cannot_reach_fails(monkeypatch):
+    fake_line(monkeypatch, lambda v: 380.0 - 100.0 * v)
+    with pytest.raises(SystemExit):
+        lock.locked_vtune(Corner())
