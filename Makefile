@@ -12,7 +12,7 @@ RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_ctl.sv rtl/tdc_ctl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all cells rtl test unit signoff convert review clean
+.PHONY: all cells schematics rtl test unit signoff convert review clean
 
 all: cells rtl
 
@@ -26,6 +26,11 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
 
 build/cells:
 	mkdir -p $@
+
+# Rewrite the generated schematics from their device tables
+schematics:
+	python3 cells/generate/rings.py
+	python3 cells/generate/capture.py
 
 # Conversion control for d_cosim
 rtl: build/ctl.vvp

@@ -1,0 +1,40 @@
+* Vernier ring pair
+
+.subckt vernier_core fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
+
+* Slow (START) ring, each element reset by the node two stages on
+xs1 sn4 fstart ring_en sn3 clr sn1 vctrl vdd vss vernier_slow_element
+xs2 sn1 vss vdd sn4 clr sn2 vctrl vdd vss vernier_slow_element
+xs3 sn2 vss vdd sn1 clr sn3 vctrl vdd vss vernier_slow_element
+xs4 sn3 vss vdd sn2 clr sn4 vctrl vdd vss vernier_slow_element
+
+* Fast (STOP) ring
+xf1 fn4 fstop ring_en fn3 clr fn1 vctrl vdd vss coarse_element
+xf2 fn1 vss vdd fn4 clr fn2 vctrl vdd vss coarse_element
+xf3 fn2 vss vdd fn1 clr fn3 vctrl vdd vss coarse_element
+xf4 fn3 vss vdd fn2 clr fn4 vctrl vdd vss coarse_element
+
+* Tap buffers
+xts1 sn1 s1 vdd vss tap_buffer
+xts2 sn2 s2 vdd vss tap_buffer
+xts3 sn3 s3 vdd vss tap_buffer
+xts4 sn4 s4 vdd vss tap_buffer
+xtf1 fn1 f1 vdd vss tap_buffer
+xtf2 fn2 f2 vdd vss tap_buffer
+xtf3 fn3 f3 vdd vss tap_buffer
+xtf4 fn4 f4 vdd vss tap_buffer
+
+* Ring node wires, slow ring at nine eighths
+xw_s1 sn1 vss cparasitic c=2.25f
+xw_s2 sn2 vss cparasitic c=2.25f
+xw_s3 sn3 vss cparasitic c=2.25f
+xw_s4 sn4 vss cparasitic c=2.25f
+xw_f1 fn1 vss cparasitic c=2f
+xw_f2 fn2 vss cparasitic c=2f
+xw_f3 fn3 vss cparasitic c=2f
+xw_f4 fn4 vss cparasitic c=2f
+
+* Control wires
+xw_clr clr vss cparasitic c=20f
+xw_en ring_en vss cparasitic c=10f
+.ends
