@@ -12,7 +12,7 @@ RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_ctl.sv rtl/tdc_ctl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all cells schematics rtl test unit signoff convert review clean
+.PHONY: all cells schematics rtl test unit signoff convert review review-r2 review-r6 review-r8 clean
 
 all: cells rtl
 
@@ -48,6 +48,28 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: all unit signoff
+
+# Review targets at tt, results kept in doc/review
+STEP ?= 5
+
+review: review-r2 review-r6 review-r8
+
+review-r2: all
+	@mkdir -p doc/review
+	STEP=$(STEP) signoff sim signoff/tdc.toml review_r2 --corner tt | tee doc/review/r2_tt_step$(STEP)ps.txt
+
+review-r6: all
+	@mkdir -p doc/review
+	signoff sim signoff/tdc.toml pump --corner tt | tee doc/review/r6_tt.txt
+
+review-r8: all
+	@mkdir -p doc/review
+	signoff sim signoff/tdc.toml review_r8 --corner tt | tee doc/review/r8_tt.txt
+
+# One conversion at typical, with its plot
+convert: all
+	signoff sim signoff/tdc.toml conv_4p05 --corner tt
+	python3 benches/plot_conversion.py $$(dirname $$(ls build/signoff/tdc.sim.conv_4p05/spec/conv_4p05/*/codes.vcd | head -n 1)) doc/conversion_4p05.png
 
 clean:
 	rm -rf build

@@ -45,13 +45,14 @@ aout [d_ring_rn d_gate_rn d_reopen d_fine_clr d_count_rn] [ring_rn_l gate_rn_l r
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .model control d_cosim(simulation="ivlng" sim_args=["@vvp@"] delay=1e-12)
 
-* Start the loop at its locked control voltage
+* Start the loop at its locked control voltage. The operating point of the whole core does not
+* converge, so the run starts from these values and zero elsewhere while the logic holds its reset.
 .ic v(vctrl)={vlock}
 
 .save v(start) v(stop) i(vdd) v(vctrl) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
 .save v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4)
 .save v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
-.tran 0.5p {tstop} 0 0.5p
+.tran 0.5p {tstop} 0 0.5p uic
 
 .control
 run

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tdcbench import dll, lock, sim  # noqa: E402
 
 EN_AT = 1e-9
-RUN = 200e-9
+RUN = 100e-9
 WINDOW = 20e-9
 
 
@@ -19,7 +19,12 @@ def main():
     shortest = lock.line_delay(corner, corner.vdd, "shortest")
     longest = lock.line_delay(corner, 0.0, "longest")
     print(f"line_min_ps = {shortest:.3f}")
-    print(f"line_max_ps = {longest:.3f}")
+    if longest == float("inf"):
+        print("line_max_ps is not measured: the line loses its pulses at vctrl = 0")
+    else:
+        print(f"line_max_ps = {longest:.3f}")
+    if not shortest < 400 < longest:
+        raise SystemExit("the replica line cannot reach 400 ps at this corner, so the loop cannot lock")
 
     # Closed loop from en, vctrl preset at vdd
     body = sim.deck_body("benches/dll_closed.sp", {"ten": f"{EN_AT:.4g}", "tstop": f"{EN_AT + RUN:.4g}"})

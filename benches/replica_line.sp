@@ -15,10 +15,10 @@ xin ref_pin ref vdd 0 io_buf
 xline ref vctrl pref pfb vdd 0 replica_line
 
 * Start with every ring node low
-.ic v(xline.p0)=0 v(xline.p1)=0 v(xline.p2)=0 v(xline.p3)=0 v(xline.p4)=0 v(xline.p5)=0 v(xline.p6)=0
+.ic v(xline.p0)=0 v(xline.p1)=0 v(xline.p2)=0 v(xline.p3)=0 v(xline.p4)=0 v(xline.p5)=0 v(xline.p6)=0 v(xline.p7)=0 v(xline.p8)=0
 
 .save v(pref) v(pfb)
-.tran 0.5p 2.6n 0 0.5p
+.tran 0.5p 2.8n 0 0.5p
 
 * Third and fourth pulses, after the line has settled
 * The k-th edge at the output belongs to the k-th at the input, even for a line longer than a period.

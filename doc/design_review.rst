@@ -4,7 +4,7 @@ Design review
 The plan of teal-vernier was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases through it. A second reading of the plan against the specification found six more cases. Every
 finding below held for the plan as it stood, and the design was changed at the cause. The last column names the
-run that covers each finding now, or says why none does yet. Results of the review targets are in
+run that covers each finding now, or says why none does yet. What the review targets gave is in
 ``doc/review_results.rst``.
 
 .. list-table::
@@ -29,13 +29,14 @@ run that covers each finding now, or says why none does yet. Results of the revi
      - Serious
      - A one-shot flip-flop clocked by the steered phase with D = settled, and an identical one in the STOP path,
        held until the fine stage is cleared.
-     - ``make review-r2``: STOP swept over one lap, one fine STOP edge at R + D.
+     - ``make review-r2``: STOP swept over one lap, one fine STOP edge at R + D. The 1 ps steps around each
+       ring edge and the other corners are not run yet.
    * - R3
      - An untracked pulse width broke the lead reading (a lap lost at ff_cold, a false lead at ss_hot).
      - Serious
      - Pulses reset from elements downstream, so the widths track the DLL, and the count freezes at the first
        stage-4 no-lead.
-     - ``make review-r3``: residue swept from 60 to 240 ps.
+     - Not covered yet: the residue sweep needs a deck of the whole fine stage, which was not simulated yet.
    * - R4
      - The fine LSB was not T_coarse / 8, because Vernier nodes carried other loads than coarse nodes and a
        capacitor-only trim did not scale the device capacitance.
@@ -48,7 +49,7 @@ run that covers each finding now, or says why none does yet. Results of the revi
        on the 0.3 ns interval).
      - Serious
      - The same untracked cells in both paths, so the difference is one fixed value.
-     - ``make review-r5`` prints the difference at the corner; ``conv_0p3`` at every corner.
+     - ``conv_0p3`` at every corner once the circuit converts. The input-path bench is not built yet.
    * - R6
      - The DLL's static error exceeded 2 ps at ss_hot (2% pump mismatch and a 95 ps reset).
      - Serious
@@ -94,7 +95,7 @@ run that covers each finding now, or says why none does yet. Results of the revi
      - Serious
      - Both limits of D apply to the whole delay from R to the capture clocks (tap buffer, delay cell, mux,
        one-shot, strobe buffer), and the delay cell is shortened to suit.
-     - ``make review-r2`` prints the delay from R to strobe 1.
+     - ``make review-r2`` prints the delay from R to strobe 1. Still open: it is about 670 ps at tt.
    * - C3
      - The fine-select mux could switch onto a phase that was still high and clock the one-shot early.
      - Serious
@@ -107,7 +108,7 @@ run that covers each finding now, or says why none does yet. Results of the revi
      - Serious
      - Every ring element is reset from two elements downstream by a self-ending reset pulse. The slow pulse is
        225 ps plus the reset delay, which still covers the largest lead at a sampler (217.5 ps).
-     - ``make review-r3`` and the conversion benches.
+     - The replica line runs of ``benches/replica_line.sp``. The residue sweep is not built yet.
    * - C5
      - The fine START flip-flop read the gate after the accepted STOP had closed it, and closing the gate later
        let a second echo change k.

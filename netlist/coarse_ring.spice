@@ -14,10 +14,12 @@ xe3 p2 vss vdd p5 vss p3 vctrl vdd vss coarse_element
 xe4 p3 vss vdd p6 vss p4 vctrl vdd vss coarse_element
 
 * Reset elements
-* E5 and E6 only supply the resets of E3 and E4, which act on their rising edges. Each is reset by its own
-* tap, because a reset taken from this wave's P3 or P4 would still be open when E5 or E6 is set.
-xe5 p4 vss vdd q5 vss p5 vctrl vdd vss coarse_element
-xe6 p5 vss vdd q6 vss p6 vctrl vdd vss coarse_element
+* E5 and E6 supply the resets of E3 and E4, and E7 and E8 reset them. E7 and E8 are reset by their own taps
+* and may fire twice, which only moves the falling edges of P5 and P6.
+xe5 p4 vss vdd p7 vss p5 vctrl vdd vss coarse_element
+xe6 p5 vss vdd p8 vss p6 vctrl vdd vss coarse_element
+xe7 p6 vss vdd q7 vss p7 vctrl vdd vss coarse_element
+xe8 p7 vss vdd q8 vss p8 vctrl vdd vss coarse_element
 
 * Tap buffers
 xt0 p0 pref vdd vss tap_buffer
@@ -27,6 +29,8 @@ xt3 p3 q3 vdd vss tap_buffer
 xt4 p4 pfb vdd vss tap_buffer
 xt5 p5 q5 vdd vss tap_buffer
 xt6 p6 q6 vdd vss tap_buffer
+xt7 p7 q7 vdd vss tap_buffer
+xt8 p8 q8 vdd vss tap_buffer
 
 * Reset input that P0 would drive in a ring
 xr_p0 p0 vss cparasitic c=3f
@@ -40,6 +44,8 @@ xw_p3 p3 vss cparasitic c=2f
 xw_p4 p4 vss cparasitic c=2f
 xw_p5 p5 vss cparasitic c=2f
 xw_p6 p6 vss cparasitic c=2f
+xw_p7 p7 vss cparasitic c=2f
+xw_p8 p8 vss cparasitic c=2f
 
 * Tap loads as on a coarse phase (sampler, delay cell, counter clock, wire)
 xw_q0 pref vss cparasitic c=12f

@@ -37,3 +37,16 @@ def test_line_that_cannot_reach_fails(monkeypatch):
     fake_line(monkeypatch, lambda v: 380.0 - 100.0 * v)
     with pytest.raises(SystemExit):
         lock.locked_vtune(Corner())
+
+
+def test_a_dead_line_at_the_long_end_is_bisected(monkeypatch):
+    fake_line(monkeypatch, lambda v: float("inf") if v < 0.1 else 520.0 - 200.0 * v)
+    vtune, shortest, longest = lock.locked_vtune(Corner())
+    assert 520.0 - 200.0 * vtune == pytest.approx(400.0, abs=0.5)
+    assert longest == float("inf")
+
+
+def test_a_dead_line_at_the_short_end_fails(monkeypatch):
+    fake_line(monkeypatch, lambda v: float("inf"))
+    with pytest.raises(SystemExit):
+        lock.locked_vtune(Corner())

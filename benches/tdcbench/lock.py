@@ -6,27 +6,33 @@ TOLERANCE_PS = 0.25
 
 
 def line_delay(corner, vtune, tag):
-    """P0 to P4 delay of the open replica line at one control voltage, in ps."""
+    """P0 to P4 delay of the open replica line at one control voltage, in ps; infinite when the line
+    falls behind the reference and loses its pulses, which only a too-long line does."""
     body = sim.deck_body("benches/replica_line.sp", {"vtune": f"{vtune:.6f}"})
-    (line,) = sim.values(sim.run(corner, f"replica_{tag}", body), "line_ps")
+    log = sim.run(corner, f"replica_{tag}", body)
+    try:
+        (line,) = sim.values(log, "line_ps")
+    except SystemExit:
+        print(f"  the replica line at vctrl = {vtune:.4f} V lost its pulses", flush=True)
+        return float("inf")
     return line
 
 
 def next_point(low, high, slow, fast, halve):
     """The next control voltage: the bracket's midpoint, or false position inside it."""
-    if halve:
+    if halve or slow == float("inf"):
         return 0.5 * (low + high)
     return low + (high - low) * (slow - PERIOD_PS) / (slow - fast)
 
 
-def locked_vtune(corner, steps=6):
+def locked_vtune(corner, steps=4):
     """Search vctrl for a 400 ps line: two halvings of the bracket, then false position.
 
     Returns the locked vctrl and the line delays at vctrl = vdd and vctrl = 0."""
     low, high = 0.0, corner.vdd
     slow, fast = line_delay(corner, low, "low"), line_delay(corner, high, "high")
     longest, shortest = slow, fast
-    if not fast <= PERIOD_PS <= slow:
+    if fast == float("inf") or not fast <= PERIOD_PS <= slow:
         raise SystemExit(f"the replica line spans {fast:.1f} to {slow:.1f} ps and cannot reach {PERIOD_PS:.0f} ps")
     for step in range(steps):
         vtune = next_point(low, high, slow, fast, step < 2)

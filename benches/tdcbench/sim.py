@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+# A failed measure is not an error here: the value it leaves out is missed by values()
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: measure)|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such command|Too (few|many) parameters", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -40,6 +41,8 @@ def deck_body(path, params=None):
     lines = Path(ROOT, path).read_text().splitlines()[1:]
     text = "\n".join(line for line in lines if line.strip().lower() != ".end")
     text = re.sub(r"(?im)^(\.include\s+['\"]?)(?=netlist/|benches/)", lambda match: match[1] + f"{ROOT}/", text)
+    # The corner's header sets vdd, so a deck's own default must go
+    text = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", "", text)
     for name, value in (params or {}).items():
         text, count = re.subn(rf"(?im)^\.param\s+{name}\s*=.*$", f".param {name}={value}", text)
         if count != 1:

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from place_rings import Cell, emit
 
-P = dict(winj=3.0, wkp=0.6, wa=3.0, wen=3.0, ws=3.0, wpa=0.5, wpk=2.0, wps=0.3, wb=1.5, wop=3.0, wk1n=0.6, wk1p=1.0,
-         wkw=0.2, lkw=0.3, wr=4.0, lwin=0.18, wclr=0.6, wt=0.6, cw=2.2, wch=0.3, wchp=0.5, tn1=0.3, tp1=0.6, tn2=1.0, tp2=2.0)
+P = dict(winj=3.0, wkp=0.6, wa=4.0, ws=4.0, wpa=2.0, wpw=2.0, wps=0.3, wb=1.5, wop=4.0, wk1n=0.6, wk1p=1.0,
+         wkw=0.2, lkw=0.3, wr=4.0, lwin=0.18, wclr=0.6, wt=0.6, cw=2.6, wch=0.3, wchp=0.5, tn1=0.3, tp1=0.6, tn2=1.0, tp2=2.0)
 
 PORTS = [("a", "i"), ("b", "i"), ("sel", "i"), ("rst", "i"), ("clr", "i"), ("y", "o"),
          ("vctrl", "i"), ("vdd", "b"), ("vss", "b")]
@@ -17,17 +17,23 @@ def element(name, branches, slow, p):
     c = Cell(name, PORTS, "Vernier slow element" if slow else "Coarse ring element")
     c.texts.append(("Ports: clr is added to the plan's list, because every ring element needs a clear while its ring is stopped and at reset.", -400, 120))
     c.texts.append(("b is edge-triggered: a three-inverter window lets its rising edge set y once, so the driver may hold b high.", -400, 150))
-    c.texts.append(("The set window on m closes as soon as y is set (yk falls), so m is back high long before the reset of y.", -400, 180))
+    c.texts.append(("m falls only in a window from the rising edge of a, so the next set never waits for the reset of y to finish.", -400, 180))
     c.texts.append(("The reset of y is a pulse, three inverters wide, from the rising edge of rst, so rst may stay high into the next set.", -400, 210))
     ng = 2
 
-    # mux, NAND3 of a, yk and sel
+    # mux, NAND3 of a, its window and sel
     c.n("Ma", "m", "a", "s1", p["wa"], ng=ng, note="timed edge, top of stack")
-    c.n("Men", "s1", "yk", "s2", p["wen"], ng=ng, note="closes the set window")
+    c.n("Maw", "s1", "aw", "s2", p["wa"], ng=ng, note="a edge window")
     c.n("Msel", "s2", "sel", "vss", p["ws"], ng=ng, note="loop enable")
-    c.p("Mpa", "m", "a", "vdd", p["wpa"], note="weak, skewed for m falling")
-    c.p("Mpk", "m", "yk", "vdd", p["wpk"], note="restores m once y is set")
+    c.p("Mpa", "m", "a", "vdd", p["wpa"], note="holds m, recharges the tuning caps")
+    c.p("Mpw", "m", "aw", "vdd", p["wpw"], note="restores m when the window closes")
     c.p("Mps", "m", "sel", "vdd", p["wps"], note="holds m while the loop is open")
+    c.p("Pa1", "ad1", "a", "vdd", 0.6, note="window, re-arms fast")
+    c.n("Na1", "ad1", "a", "vss", 0.3, p["lwin"])
+    c.p("Pa2", "ad2", "ad1", "vdd", 0.3, p["lwin"])
+    c.n("Na2", "ad2", "ad1", "vss", 0.6)
+    c.p("Pa3", "aw", "ad2", "vdd", 1.2)
+    c.n("Na3", "aw", "ad2", "vss", 0.6, p["lwin"])
 
     # injection on y, NAND2 of b and its window
     c.inv("b1", "b", "bd1", p["wch"], p["wchp"], note="window, three inverters")
@@ -42,11 +48,11 @@ def element(name, branches, slow, p):
     # tuning on m
     for k in range(1, branches + 1):
         c.p("Mt%d" % k, "m", "vctrl", "t%d" % k, p["wt"], note="triode switch")
-        c.cmim("Ct%d" % k, "t%d" % k, "vss", p["cw"], p["cw"], note="unit tuning cap, 7 fF")
+        c.cmim("Ct%d" % k, "t%d" % k, "vss", p["cw"], p["cw"], note="unit tuning cap, 10 fF")
 
     # output stage and keeper
     c.p("Mop", "y", "m", "vdd", p["wop"], ng=ng, note="sets y, skewed up")
-    c.inv("k1", "y", "yk", p["wk1n"], p["wk1p"], note="set window and keeper")
+    c.inv("k1", "y", "yk", p["wk1n"], p["wk1p"], note="keeper")
     c.p("Mkp", "y", "yk", "vdd", p["wkp"], note="holds y high against coupling")
     c.n("Mkn", "y", "yk", "vss", p["wkw"], p["lkw"], note="weak, loses to the set")
 
@@ -64,7 +70,7 @@ def element(name, branches, slow, p):
     if slow:
         # one eighth more device capacitance on m and y
         c.n("Mdm", "vss", "vss", "m", p["wa"] / 8, ng=ng, note="dummy drain on m, Ma/8")
-        c.p("Mdk", "vdd", "vdd", "m", p["wpk"] / 8, note="dummy drain on m, Mpk/8")
+        c.p("Mdk", "vdd", "vdd", "m", p["wpw"] / 8, note="dummy drain on m, Mpw/8")
         c.p("Mdo", "vdd", "m", "vdd", p["wop"] / 8, ng=ng, note="dummy gate on m, Mop/8")
         c.p("Mdy", "vdd", "vdd", "y", p["wop"] / 8, ng=ng, note="dummy drain on y, Mop/8")
         c.n("Mdr", "vss", "vss", "y", p["wr"] / 8, ng=ng, note="dummy drain on y, Mr/8")

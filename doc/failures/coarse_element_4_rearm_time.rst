@@ -4,7 +4,7 @@ coarse_element, attempt 4: the element cannot re-arm within one element delay
 Design
 ------
 
-This is the version in ``cells/coarse_element.sch``. The mux node m is a NAND3 of a, yk and sel carrying the
+This was the version in ``cells/coarse_element.sch`` before attempt 5. The mux node m is a NAND3 of a, yk and sel carrying the
 eight tuning branches (0.6 um switches, 2.2 x 2.2 um MIM capacitors). The set window on m closes once y is set,
 because yk falls. The reset of y is a pulse from the rising edge of rst, three inverters wide and skewed to
 re-arm fast, through a 4 um (two-finger) NMOS stack. Injection is a PMOS on y driven by a window on the rising
