@@ -50,3 +50,12 @@ def test_a_dead_line_at_the_short_end_fails(monkeypatch):
     fake_line(monkeypatch, lambda v: float("inf"))
     with pytest.raises(SystemExit):
         lock.locked_vtune(Corner())
+
+
+def test_unpaired_pulses_fail(monkeypatch):
+    monkeypatch.setattr(lock.sim, "deck_body", lambda path, params: "")
+    monkeypatch.setattr(lock.sim, "run", lambda corner, name, body: "line_ps = -1.443500e+02\n")
+    with pytest.raises(SystemExit):
+        lock.line_delay(Corner(), 0.07, "step")
+    monkeypatch.setattr(lock.sim, "run", lambda corner, name, body: "line_ps = 4.0e+02\n")
+    assert lock.line_delay(Corner(), 0.07, "step") == 400.0

@@ -15,6 +15,8 @@ def line_delay(corner, vtune, tag):
     except SystemExit:
         print(f"  the replica line at vctrl = {vtune:.4f} V lost its pulses", flush=True)
         return float("inf")
+    if not line > 0:
+        raise SystemExit(f"the replica line at vctrl = {vtune:.4f} V gave {line:.1f} ps, so its pulses are not paired")
     return line
 
 

@@ -13,6 +13,17 @@ PORTS = [("a", "i"), ("b", "i"), ("sel", "i"), ("rst", "i"), ("clr", "i"), ("y",
          ("vctrl", "i"), ("vdd", "b"), ("vss", "b")]
 
 
+def skewed_window(c, tag, source, window, sizes, length):
+    """Three inverters from source to window: the closing devices are long, the re-arming ones short."""
+    p1, n1, p2, n2, p3, n3 = sizes
+    c.p(f"P{tag}1", f"{tag}d1", source, "vdd", p1, note="window, re-arms fast")
+    c.n(f"N{tag}1", f"{tag}d1", source, "vss", n1, length)
+    c.p(f"P{tag}2", f"{tag}d2", f"{tag}d1", "vdd", p2, length)
+    c.n(f"N{tag}2", f"{tag}d2", f"{tag}d1", "vss", n2)
+    c.p(f"P{tag}3", window, f"{tag}d2", "vdd", p3)
+    c.n(f"N{tag}3", window, f"{tag}d2", "vss", n3, length)
+
+
 def element(name, branches, slow, p):
     c = Cell(name, PORTS, "Vernier slow element" if slow else "Coarse ring element")
     c.texts.append(("Ports: clr is added to the plan's list, because every ring element needs a clear while its ring is stopped and at reset.", -400, 120))
@@ -28,12 +39,7 @@ def element(name, branches, slow, p):
     c.p("Mpa", "m", "a", "vdd", p["wpa"], note="holds m, recharges the tuning caps")
     c.p("Mpw", "m", "aw", "vdd", p["wpw"], note="restores m when the window closes")
     c.p("Mps", "m", "sel", "vdd", p["wps"], note="holds m while the loop is open")
-    c.p("Pa1", "ad1", "a", "vdd", 0.6, note="window, re-arms fast")
-    c.n("Na1", "ad1", "a", "vss", 0.3, p["lwin"])
-    c.p("Pa2", "ad2", "ad1", "vdd", 0.3, p["lwin"])
-    c.n("Na2", "ad2", "ad1", "vss", 0.6)
-    c.p("Pa3", "aw", "ad2", "vdd", 1.2)
-    c.n("Na3", "aw", "ad2", "vss", 0.6, p["lwin"])
+    skewed_window(c, "a", "a", "aw", (0.6, 0.3, 0.3, 0.6, 1.2, 0.6), p["lwin"])
 
     # injection on y, NAND2 of b and its window
     c.inv("b1", "b", "bd1", p["wch"], p["wchp"], note="window, three inverters")
@@ -59,12 +65,7 @@ def element(name, branches, slow, p):
     # reset pulse from the rst edge
     c.n("Mr", "y", "rst", "s5", p["wr"], ng=ng, note="reset stack")
     c.n("Mrw", "s5", "rw", "vss", p["wr"], ng=ng, note="rst edge window")
-    c.p("Pr1", "rd1", "rst", "vdd", 1.0, note="window, re-arms fast")
-    c.n("Nr1", "rd1", "rst", "vss", 0.5)
-    c.p("Pr2", "rd2", "rd1", "vdd", 0.5)
-    c.n("Nr2", "rd2", "rd1", "vss", 0.6)
-    c.p("Pr3", "rw", "rd2", "vdd", 1.0)
-    c.n("Nr3", "rw", "rd2", "vss", 0.5)
+    skewed_window(c, "r", "rst", "rw", (1.0, 0.5, 0.5, 0.6, 1.0, 0.5), 0.13)
     c.n("Mclr", "y", "clr", "vss", p["wclr"], note="clear holds y low")
 
     if slow:
