@@ -31,6 +31,7 @@ build/cells:
 schematics:
 	python3 cells/generate/rings.py
 	python3 cells/generate/capture.py
+	python3 cells/generate/dll.py
 
 # Conversion control for d_cosim
 rtl: build/ctl.vvp

@@ -15,7 +15,7 @@ C {opin.sym} -400 -100 0 0 {name=p6 lab=y}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=vctrl}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=vss}
-T {Ports: clr is added to the plan's list, because every ring element needs a clear while its ring is stopped and at reset.} -400 120 0 0 0.3 0.3 {}
+T {Ports: clr is added to the port list of the teal-vernier architecture (Blocks), because every ring element needs a clear while its ring is stopped and at reset.} -400 120 0 0 0.3 0.3 {}
 T {b is edge-triggered: a three-inverter window lets its rising edge set y once, so the driver may hold b high.} -400 150 0 0 0.3 0.3 {}
 T {m falls only in a window from the rising edge of a, so the next set never waits for the reset of y to finish.} -400 180 0 0 0.3 0.3 {}
 T {The reset of y is a pulse, three inverters wide, from the rising edge of rst, so rst may stay high into the next set.} -400 210 0 0 0.3 0.3 {}

@@ -25,7 +25,7 @@ C {opin.sym} -400 280 0 0 {name=p18 lab=strobe2}
 C {iopin.sym} -400 320 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p20 lab=vss}
 T {Written by cells/generate/capture.py from its device table; edit the table and run make schematics.} -400 -480 0 0 0.25 0.25 {}
-T {Ports f1 to f3, ring_en and strobe2 are added to the planned list because the pattern registers are clocked per stage} -400 -570 0 0 0.25 0.25 {}
+T {Ports f1 to f3, ring_en and strobe2 are added to the port list of the teal-vernier architecture (Blocks) because the pattern registers are clocked per stage} -400 -570 0 0 0.25 0.25 {}
 T {and the loop enable and the second capture strobe come from the fast-lap count.} -400 -540 0 0 0.25 0.25 {}
 T {Stages 1 to 3 are clocked later than stage 4, so halt is settled before the next lap updates them.} -400 -510 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPW11 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

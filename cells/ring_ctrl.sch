@@ -13,7 +13,7 @@ C {opin.sym} -400 -180 0 0 {name=p4 lab=clr}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=gate_open}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-T {Ports: clr is added to the plan's list and there is no separate injection port, because sel also drives b of element 1.} -400 120 0 0 0.3 0.3 {}
+T {Ports: clr is added to the port list of the teal-vernier architecture (Blocks) and there is no separate injection port, because sel also drives b of element 1.} -400 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Ps1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=start}

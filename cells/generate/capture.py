@@ -181,7 +181,7 @@ devs += [x('XF0', 'tspc_dff', ['fb0', 'f4', 'clrb', 'fl0', 'fb0', 'vdd', 'vss'],
 devs += nand('61', ['fl2', 'fl0'], 'ring_en', 0.5, 1.0, why='low at five fast laps')
 counts['fine_counter'] = gen.cell(REPO, 'fine_counter', [('f1', 'in'), ('f2', 'in'), ('f3', 'in'), ('f4', 'in'), ('lead1', 'in'), ('lead2', 'in'), ('lead3', 'in'), ('lead4', 'in'),
     ('clr', 'in'), ('laps0', 'out'), ('laps1', 'out'), ('laps2', 'out'), ('pat1', 'out'), ('pat2', 'out'), ('pat3', 'out'), ('halt', 'out'), ('ring_en', 'out'), ('strobe2', 'out')] + SUPPLY, devs,
-    notes=['Ports f1 to f3, ring_en and strobe2 are added to the planned list because the pattern registers are clocked per stage',
+    notes=['Ports f1 to f3, ring_en and strobe2 are added to the port list of the teal-vernier architecture (Blocks) because the pattern registers are clocked per stage',
            'and the loop enable and the second capture strobe come from the fast-lap count.',
            'Stages 1 to 3 are clocked later than stage 4, so halt is settled before the next lap updates them.'])
 

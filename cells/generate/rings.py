@@ -26,7 +26,7 @@ def skewed_window(c, tag, source, window, sizes, length):
 
 def element(name, branches, slow, p):
     c = Cell(name, PORTS, "Vernier slow element" if slow else "Coarse ring element")
-    c.texts.append(("Ports: clr is added to the plan's list, because every ring element needs a clear while its ring is stopped and at reset.", -400, 120))
+    c.texts.append(("Ports: clr is added to the port list of the teal-vernier architecture (Blocks), because every ring element needs a clear while its ring is stopped and at reset.", -400, 120))
     c.texts.append(("b is edge-triggered: a three-inverter window lets its rising edge set y once, so the driver may hold b high.", -400, 150))
     c.texts.append(("m falls only in a window from the rising edge of a, so the next set never waits for the reset of y to finish.", -400, 180))
     c.texts.append(("The reset of y is a pulse, three inverters wide, from the rising edge of rst, so rst may stay high into the next set.", -400, 210))
@@ -81,7 +81,7 @@ def element(name, branches, slow, p):
 def start_latch():
     rc = Cell("ring_ctrl", [("start", "i"), ("rn", "i"), ("sel", "o"), ("clr", "o"), ("gate_open", "o"),
                             ("vdd", "b"), ("vss", "b")], "START latch")
-    rc.texts.append(("Ports: clr is added to the plan's list and there is no separate injection port, because sel also drives b of element 1.", -400, 120))
+    rc.texts.append(("Ports: clr is added to the port list of the teal-vernier architecture (Blocks) and there is no separate injection port, because sel also drives b of element 1.", -400, 120))
 
     # start edge window, blocked by rn
     rc.inv("s1", "start", "sd1", 0.3, 0.5, note="start edge window")
