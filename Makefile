@@ -58,6 +58,7 @@ review: review-r2 review-r6 review-r8
 review-r2: all
 	@mkdir -p doc/review
 	STEP=$(STEP) signoff sim signoff/tdc.toml review_r2 --corner tt | tee doc/review/r2_tt_step$(STEP)ps.txt
+	grep -v '^running\|took' build/signoff/tdc.sim.review_r2/spec/review_r2/*/command.log >> doc/review/r2_tt_step$(STEP)ps.txt
 
 review-r6: all
 	@mkdir -p doc/review
@@ -66,6 +67,7 @@ review-r6: all
 review-r8: all
 	@mkdir -p doc/review
 	signoff sim signoff/tdc.toml review_r8 --corner tt | tee doc/review/r8_tt.txt
+	cat build/signoff/tdc.sim.review_r8/spec/review_r8/*/command.log >> doc/review/r8_tt.txt
 
 # One conversion at typical, with its plot
 convert: all
