@@ -15,7 +15,7 @@ The review targets are make targets that run one bench at tt through ``signoff s
      - R2, C2, C3: one fine STOP edge at R + D for every STOP position, and the delay from R to strobe 1
      - Run with 20 ps steps over one lap (``make review-r2 STEP=20``), output in
        ``doc/review/r2_tt_step20ps.txt``: one fine STOP edge at each of the 21 points, R to strobe 1 in 667 to
-       671 ps, which is the open second-review case 2. The 5 ps and 1 ps steps and the other corners were not run.
+       673 ps, which is the open second-review case 2. The 5 ps and 1 ps steps and the other corners were not run.
        The fine-select bench drives the phases from its own sources, not from the coarse ring.
    * - ``review-r6``
      - R6: detector reset width and charge per cycle

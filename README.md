@@ -36,7 +36,7 @@ otherwise. None of them is signed off.
 | the same, vctrl = 0.3 V and 0.15 V | 372 and 460 ps, still falling after five periods | the same run | |
 | the same, vctrl = 0 | the line loses its pulses after three periods | the same run | |
 | bias start-up at -20 C and 85 C | 5.6 and 7.2 ns (tt), 7.8 and 9.9 ns (ss_hot), 4.4 and 5.7 ns (ff_cold) | `signoff sim signoff/tdc.toml bias_start` | 100 ns |
-| fine select, fine STOP edges per STOP at 21 offsets over a lap, 20 ps apart | 1 at each, R to strobe 1 in 667 to 671 ps | `make review-r2 STEP=20` at tt | exactly 1 |
+| fine select, fine STOP edges per STOP at 21 offsets over a lap, 20 ps apart | 1 at each, R to strobe 1 in 667 to 673 ps | `make review-r2 STEP=20` at tt | exactly 1 |
 | STOP gate and capture | 0 errors | `signoff sim signoff/tdc.toml capture --corner tt` | 0 |
 | fine count n at residues 100, 150, 200 ps | 4, 11, 12 | `counter` at tt, run by hand | 8, 12, 16 within 1 |
 | conversions, DLL lock, fine LSB, power | not measured | blocked by the blocks above | see `signoff/pending` |
