@@ -3,7 +3,7 @@ DLL lock from the shortest delay
 .include netlist/coarse_ring.spice
 .param vdd=1.2
 .param ten=1n
-.param tstop=70n
+.param tstop=85n
 .option rshunt=1e12
 
 * Supplies
@@ -67,7 +67,13 @@ while k < 1000
   end
   let k = k + 1
 end
-let lock_ns = (tgood - t_en)*1e9
+* Report no lock as 9999 ns unless the last 20 ns stay within 2 ps
+let lock_ns = 9999
+if tgood > 0
+  if tgood < tend - 20e-9
+    let lock_ns = (tgood - t_en)*1e9
+  end
+end
 let period_error_ps = abs(total/count - 400e-12)*1e12
 let vctrl_lock_v = v(vctrl)[length(v(vctrl))-1]
 print lock_ns period_error_ps vctrl_lock_v

@@ -32,12 +32,11 @@ def main():
     time, (ref, fb, vctrl) = sim.read_wrdata(corner.folder / "dll_taps.txt", 3)
     launch, delay = dll.line_delays(time, ref, fb, corner.vdd / 2)
     locked = dll.lock_time(launch, delay, 400e-12, 2e-12, WINDOW)
-    if locked is None:
-        print(f"the loop did not stay within 2 ps for the last {WINDOW * 1e9:.0f} ns of the run")
-        locked = time[-1]
-    print(f"lock_ns = {(locked - EN_AT) * 1e9:.2f}")
     print(f"period_error_ps = {dll.period_error(launch, delay, 400e-12, WINDOW) * 1e12:.4f}")
     print(f"vctrl_final_v = {vctrl[-1]:.5f}")
+    if locked is None:
+        raise SystemExit(f"the loop did not stay within 2 ps for the last {WINDOW * 1e9:.0f} ns of the run, so it has no lock time")
+    print(f"lock_ns = {(locked - EN_AT) * 1e9:.2f}")
 
 
 if __name__ == "__main__":
