@@ -18,11 +18,11 @@ def main():
     # Replica line reach at both ends of vctrl
     shortest = lock.line_delay(corner, corner.vdd, "shortest")
     longest = lock.line_delay(corner, 0.0, "longest")
-    print(f"line_min_ps = {shortest:.3f}")
-    if longest == float("inf"):
-        print("line_max_ps is not measured: the line loses its pulses at vctrl = 0")
-    else:
-        print(f"line_max_ps = {longest:.3f}")
+    for name, delay, where in (("line_min_ps", shortest, "vdd"), ("line_max_ps", longest, "0")):
+        if delay == float("inf"):
+            print(f"{name} is not measured: the line loses its pulses at vctrl = {where}")
+        else:
+            print(f"{name} = {delay:.3f}")
     if not shortest < 400 < longest:
         raise SystemExit("the replica line cannot reach 400 ps at this corner, so the loop cannot lock")
 
