@@ -12,9 +12,9 @@ RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_ctl.sv rtl/tdc_ctl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all cells schematics rtl test unit signoff convert review review-r2 review-r6 review-r8 clean
+.PHONY: all cells rtl test unit signoff convert review review-r2 review-r6 review-r8 clean
 
-all: cells rtl
+all: cells rtl build/vernier_core.spice
 
 # Netlist every leaf cell from its xschem schematic
 cells: $(CELL_NETLISTS)
@@ -27,11 +27,10 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
 build/cells:
 	mkdir -p $@
 
-# Rewrite the generated schematics from their device tables
-schematics:
-	python3 cells/generate/rings.py
-	python3 cells/generate/capture.py
-	python3 cells/generate/dll.py
+# Vernier core with its leaf cells, the schematic of its own configuration
+CORE_CELLS := coarse_element vernier_slow_element tap_buffer start_pulse
+build/vernier_core.spice: $(CORE_CELLS:%=build/cells/%.spice) netlist/vernier_core.spice
+	cat $^ > $@
 
 # Conversion control for d_cosim
 rtl: build/ctl.vvp

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Whole-circuit conversion bench
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -8,8 +9,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from tdcbench import codes, edges, lock, sim  # noqa: E402
 
-START = 4e-9
+START = 2.5e-9
 SETTLE = 10e-9
+
+
+def code_offset():
+    """N_offset as the conversion control is built with it."""
+    text = (sim.ROOT / "rtl" / "tdc_ctl_cosim.sv").read_text()
+    found = re.search(r"parameter\s+int\s+N_OFFSET\s*=\s*(\d+)", text)
+    if not found:
+        raise SystemExit("rtl/tdc_ctl_cosim.sv sets no N_OFFSET")
+    return int(found[1])
+
+
+def bias_ic(corner):
+    """Initial conditions of the DLL's bias and virtual ground, from a run of the bias alone."""
+    names = ("vbn", "vbp", "vbcn", "vbcp", "vref")
+    log = sim.run(corner, "bias_point", sim.deck_body("benches/bias_point.sp"))
+    volts = dict(zip(names, sim.values(log, *(f"bias_{name}" for name in names))))
+    points = [f"v(xcore.xdll.{name})={value:.5f}" for name, value in volts.items()]
+    points.append(f"v(xcore.xdll.vg)={volts['vref']:.5f}")
+    return " ".join(points)
 
 
 def stop_wave(stops, vdd):
@@ -46,6 +66,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     body = body.replace("@stop_wave@", stop_wave(stops, corner.vdd)).replace("@vvp@", "./ctl.vvp")
+    body = body.replace("@bias_ic@", bias_ic(corner))
     sim.run(corner, "conversion", body)
 
     # Intervals at the pins, codes from the logic
@@ -56,19 +77,40 @@ def main():
     if len(stop_edges) != len(stops):
         raise SystemExit(f"{len(stop_edges)} STOP edges at the pin, {len(stops)} driven")
     changes = codes.read_vcd((corner.folder / "codes.vcd").read_text())
+
+    # Ring edges, and the edge R that each hit measured from: the fine STOP edge less the matched
+    # delay of the fine START path (accepted STOP to fine START)
+    time, phases = sim.read_wrdata(corner.folder / "phases.txt", 4)
+    phase_edges = [edges.crossings(time, phase, half, "rise") for phase in phases]
+    time, (accepted, fine_start, fine_stop) = sim.read_wrdata(corner.folder / "oneshots.txt", 3)
+    accepted_edges = edges.crossings(time, accepted, half, "rise")
+    start_edges = edges.crossings(time, fine_start, half, "rise")
+    stop_one_shots = edges.crossings(time, fine_stop, half, "rise")
+    offset = code_offset()
+
     coarse = 0
     last_valid = 0.0
     for index, t_stop in enumerate(stop_edges):
         interval = t_stop - t_start
         if codes.final(changes, f"valid{index}") != "1":
             raise SystemExit(f"hit {index} never became valid")
-        last_valid = max(last_valid, codes.rise_time(changes, f"valid{index}"))
+        valid_time = codes.rise_time(changes, f"valid{index}")
+        last_valid = max(last_valid, valid_time)
         code = codes.word(changes, f"code{index}", 13)
         error = codes.error_lsb(code, interval)
-        coarse += codes.is_coarse_error(code, interval)
+        if min(len(accepted_edges), len(start_edges), len(stop_one_shots)) <= index:
+            raise SystemExit(f"hit {index} has no accepted STOP or one-shot edge")
+        laps = sum(int(codes.value_at(changes, f"d_laps{bit}", valid_time)) << bit for bit in range(3))
+        pattern = tuple(int(codes.value_at(changes, f"d_pat{bit}", valid_time)) for bit in (1, 2, 3))
+        n = codes.fine_count(laps, pattern)
+        reference = stop_one_shots[index] - (start_edges[index] - accepted_edges[index])
+        wrong = codes.is_coarse_error(code, n, offset, phase_edges, reference)
+        coarse += wrong
         suffix = "" if index == 0 else str(index + 1)
         print(f"interval{suffix}_ns = {interval * 1e9:.5f}")
         print(f"code{suffix} = {code}")
+        print(f"fine_count{suffix} = {n}")
+        print(f"reference_edge{suffix} = {codes.reference_edge(phase_edges, reference)}")
         print(f"hit_error{suffix} = {codes.final(changes, f'error{index}')}")
         print(f"error{suffix}_lsb = {error:.4f}")
     print(f"coarse_errors = {coarse}")

@@ -14,42 +14,44 @@
 * Supply and enable
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vrst rst_n 0 pwl(0 0 1n 0 1.03n {vdd})
+vrst rst_n 0 pwl(0 0 0.2n 0 0.23n {vdd})
 
 * Pins through 100 ohm with 30 ps edges
 vref ref_source 0 pulse(0 {vdd} 0.1n 30p 30p 170p 400p)
 rref ref_source ref 100
-vstart start_source 0 pulse(0 {vdd} {tstart} 30p 30p 10n 200n)
+vstart start_source 0 pulse(0 {vdd} {tstart} 30p 30p 2n 200n)
 rstart start_source start 100
 vstop stop_source 0 pwl(0 0 @stop_wave@)
 rstop stop_source stop 100
 
-xcore start stop ref en ring_rn_l gate_rn_l reopen_l fine_clr_l count_rn_l
-+ clk_ctl run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 ck1 ck2 ck3 ck4
+xcore start stop ref en ring_rn_l stop_clr_l fine_clr_l count_rn_l
++ clk_ctl run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 k1 k2 k3 k4
 + laps0 laps1 laps2 pat1 pat2 pat3 vctrl vdd 0 tdc_core
 
 * Conversion control, co-simulated
-ain [clk_ctl rst_n run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 ck1 ck2 ck3 ck4 laps0 laps1 laps2 pat1 pat2 pat3]
+ain [clk_ctl rst_n run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 k1 k2 k3 k4 laps0 laps1 laps2 pat1 pat2 pat3]
 + [d_clk d_rst_n d_run d_hit d_halt d_strobe1 d_strobe2 d_xb1 d_yb1 d_xb0c d_xb1c d_yb0c d_yb1c d_k1 d_k2 d_k3 d_k4
 + d_laps0 d_laps1 d_laps2 d_pat1 d_pat2 d_pat3] to_logic
 actl [d_clk d_rst_n d_run d_hit d_halt d_strobe1 d_strobe2 d_xb1 d_yb1 d_xb0c d_xb1c d_yb0c d_yb1c d_k1 d_k2 d_k3 d_k4
 + d_laps0 d_laps1 d_laps2 d_pat1 d_pat2 d_pat3]
-+ [d_ring_rn d_gate_rn d_reopen d_fine_clr d_count_rn
++ [d_ring_rn d_stop_clr d_fine_clr d_count_rn
 + code0_12 code0_11 code0_10 code0_9 code0_8 code0_7 code0_6 code0_5 code0_4 code0_3 code0_2 code0_1 code0_0
 + code1_12 code1_11 code1_10 code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + valid0 valid1 error0 error1 busy] control
-aout [d_ring_rn d_gate_rn d_reopen d_fine_clr d_count_rn] [ring_rn_l gate_rn_l reopen_l fine_clr_l count_rn_l] from_logic
+aout [d_ring_rn d_stop_clr d_fine_clr d_count_rn] [ring_rn_l stop_clr_l fine_clr_l count_rn_l] from_logic
 
 * Bridges carry the kit's flop delay at the corner
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={tflop} fall_delay={tflop})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .model control d_cosim(simulation="ivlng" sim_args=["@vvp@"] delay=1e-12)
 
-* Start the loop at its locked control voltage. The operating point of the whole core does not
-* converge, so the run starts from these values and zero elsewhere while the logic holds its reset.
-.ic v(vctrl)={vlock}
+* Start the loop at its locked control voltage, with the bias and the integrator's virtual ground
+* where a run of the bias alone left them. The operating point of the whole core does not converge,
+* so every other node starts at zero while the logic holds its reset.
+.ic v(vctrl)={vlock} @bias_ic@
 
 .save v(start) v(stop) i(vdd) v(vctrl) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
+.save v(xcore.sample) v(xcore.xfine.fstart) v(xcore.xfine.fstop)
 .save v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4)
 .save v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
 .tran 0.5p {tstop} 0 0.5p uic
@@ -59,6 +61,7 @@ run
 wrdata pins.txt v(start) v(stop) i(vdd) v(vctrl)
 wrdata phases.txt v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
 wrdata vernier.txt v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4) v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
-eprvcd code0_0 code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9 code0_10 code0_11 code0_12 code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9 code1_10 code1_11 code1_12 valid0 valid1 error0 error1 busy > codes.vcd
+wrdata oneshots.txt v(xcore.sample) v(xcore.xfine.fstart) v(xcore.xfine.fstop)
+eprvcd d_laps0 d_laps1 d_laps2 d_pat1 d_pat2 d_pat3 code0_0 code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9 code0_10 code0_11 code0_12 code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9 code1_10 code1_11 code1_12 valid0 valid1 error0 error1 busy > codes.vcd
 .endc
 .end

@@ -3,7 +3,10 @@ DLL lock from the shortest delay
 .include netlist/coarse_ring.spice
 .param vdd=1.2
 .param ten=1n
-.param tstop=85n
+.param tstop=101n
+.csparam ten_c={ten}
+.csparam tstop_c={tstop}
+.csparam vdd_c={vdd}
 .option rshunt=1e12
 
 * Supplies
@@ -24,58 +27,54 @@ Ren en_src en 100
 Xdll ref en vctrl pref pfb vdd vss dll
 Xring vctrl vss cap_cmim w=13u l=13u
 
-* Start with every ring node low
+* Start with every line node low
 * The replica line has no clear input, so its power-up state is set here.
 .ic v(xdll.xline.p0)=0 v(xdll.xline.p1)=0 v(xdll.xline.p2)=0 v(xdll.xline.p3)=0 v(xdll.xline.p4)=0
-.ic v(xdll.xline.p5)=0 v(xdll.xline.p6)=0 v(xdll.xline.p7)=0 v(xdll.xline.p8)=0
+.ic v(xdll.xline.p5)=0
 
-.tran 0.5p {tstop}
-.save v(pref) v(pfb) v(vctrl) v(en) v(xdll.vg)
+.tran 0.5p {tstop} 0 0.5p
+.save v(pref) v(pfb) v(vctrl) v(en)
 
 .control
+* Stop every 5 ns from 25 ns after enable and end once the last 20 ns hold within 2 ps
+let tcheck = ten_c + 25e-9
+stop when time > $&tcheck
 run
-wrdata dll_taps.txt v(pref) v(pfb) v(vctrl)
-wrdata dll_loop.txt v(xdll.vg)
-
-* Pair every P0 edge with the P4 edge it launched
-meas tran vhigh max v(pref)
-let half = 0.5*vhigh
-meas tran t_en when v(en)=$&half rise=1
-let tend = time[length(time)-1]
-let k = 1
-let tgood = 0
-let total = 0
-let count = 0
-while k < 1000
-  meas tran tp when v(pref)=$&half rise=$&k
-  if tp > tend - 0.7e-9
-    break
+let locked = 0
+while time[length(time)-1] < tstop_c - 1e-12
+  let tend = time[length(time)-1]
+  let half = 0.5*vdd_c
+  let tfrom = tend - 20e-9
+  let worst = 0
+  let k = 1
+  while k < 100
+    meas tran tp when v(pref)=$&half rise=$&k from=$&tfrom
+    let tlast = tend - 0.7e-9
+    if tp > tlast
+      break
+    end
+    let tq_from = tp + 0.2e-9
+    meas tran tf when v(pfb)=$&half rise=1 from=$&tq_from
+    let miss = abs(tf - tp - 400e-12)
+    if miss > worst
+      let worst = miss
+    end
+    let k = k + 1
   end
-  let tq_from = tp + 0.2e-9
-  meas tran tf when v(pfb)=$&half rise=1 from=$&tq_from
-  let delay = tf - tp
-  if abs(delay - 400e-12) > 2e-12
-    let tgood = 0
-  else
-    if tgood = 0
-      let tgood = tp
+  if worst < 2e-12
+    if k > 10
+      let locked = 1
+      break
     end
   end
-  if tp > tend - 20e-9
-    let total = total + delay
-    let count = count + 1
-  end
-  let k = k + 1
+  wrdata dll_taps.txt v(pref) v(pfb) v(vctrl)
+  let tcheck = tend + 5e-9
+  stop when time > $&tcheck
+  resume
 end
-* Report no lock as 9999 ns unless the last 20 ns stay within 2 ps
-let lock_ns = 9999
-if tgood > 0
-  if tgood < tend - 20e-9
-    let lock_ns = (tgood - t_en)*1e9
-  end
-end
-let period_error_ps = abs(total/count - 400e-12)*1e12
-let vctrl_lock_v = v(vctrl)[length(v(vctrl))-1]
-print lock_ns period_error_ps vctrl_lock_v
+
+* Write the taps for the lock figures, also after every check so that a stopped run leaves them
+print locked
+wrdata dll_taps.txt v(pref) v(pfb) v(vctrl)
 .endc
 .end

@@ -1,7 +1,7 @@
 OTA loop gain in the integrator position
 .include netlist/coarse_ring.spice
 .param vdd=1.2
-.param vlock=0.5
+.param vlock=0.6
 .option rshunt=1e12
 
 * Supplies and bias
@@ -42,11 +42,11 @@ let vlk = v(vlock_node)[0]
 let gain = abs(deriv(v(vctrl)))
 meas dc gain_max max gain
 let gain_6db = gain_max/2
-meas dc out_high_v find v(vctrl) when gain=gain_6db rise=1
-meas dc out_low_v find v(vctrl) when gain=gain_6db fall=last
+meas dc out_max_v find v(vctrl) when gain=gain_6db rise=1
+meas dc out_min_v find v(vctrl) when gain=gain_6db fall=last
 meas dc tin_lock when v(vctrl)=$&vlk fall=1
 let ota_gain_db = db(gain_max)
-print ota_gain_db out_low_v out_high_v
+print ota_gain_db out_min_v out_max_v
 * Move to the lock level, then measure the loop
 alter Vtest dc = $&tin_lock
 op

@@ -95,13 +95,13 @@ while k < 10
   let q_dn = q_dn + qa2 + qb1
   let k = k + 1
 end
-let q_up_fc = -q_up/20*1e15
-let q_dn_fc = q_dn/20*1e15
-let net_fc = q_dn_fc - q_up_fc
-let mismatch_pct = 100*net_fc/q_up_fc
+let up_fc = -q_up/20*1e15
+let dn_fc = q_dn/20*1e15
+let net_fc = dn_fc - up_fc
+let mismatch_pct = 100*net_fc/up_fc
 meas tran vg_v avg v(vg) from=$&ta to=$&tb
 meas tran vref_v avg v(vref) from=$&ta to=$&tb
 meas tran vctrl_v avg v(vctrl) from=$&ta to=$&tb
-print reset_ps up_peak q_up_fc q_dn_fc net_fc mismatch_pct
+print reset_ps up_peak up_fc dn_fc net_fc mismatch_pct vg_v vref_v vctrl_v
 .endc
 .end

@@ -1,68 +1,54 @@
-Coarse ring start, second START and stop
-.param vtune={vdd}
-
+Coarse ring start from idle
 .include netlist/coarse_ring.spice
 
-* supplies
-Vdd vdd 0 {vdd}
-Vtune vctrl 0 {vtune}
+.param vtune={vdd}
 
-* rn released at 0.5 ns and pulled low again at 6 ns
-Vrn rnsrc 0 PWL(0 0 500p 0 525p {vdd} 6n {vdd} 6.025n 0)
-Rrn rnsrc rnin 100
-Xrn rnin rn vdd 0 io_buf
+* Supply and control voltage
+vdd vdd 0 {vdd}
+vtune vctrl 0 {vtune}
 
-* START at 1 ns, a second one at 3.5 ns
-Vstart startsrc 0 PULSE(0 {vdd} 1n 25p 25p 500p 2.5n)
-Rstart startsrc startin 100
-Xstart startin start vdd 0 io_buf
+* Clear released at 100 ps, sel rises at 300 ps
+vclr clrsrc 0 pwl(0 {vdd} 100p {vdd} 125p 0)
+rclr clrsrc clr 100
+vsel selsrc 0 pwl(0 0 300p 0 325p {vdd})
+rsel selsrc sel 100
 
-Xring start rn vctrl run gate_open ph1 ph2 ph3 ph4 vdd 0 coarse_ring
+xring sel clr vctrl ph1 ph2 ph3 ph4 vdd 0 coarse_ring
 
-* phase loads of the capture
-XCl1 ph1 0 cparasitic c=12f
-XCl2 ph2 0 cparasitic c=12f
-XCl3 ph3 0 cparasitic c=12f
-XCl4 ph4 0 cparasitic c=12f
+* Phase loads of the capture
+xload1 ph1 0 cparasitic c=12f
+xload2 ph2 0 cparasitic c=12f
+xload3 ph3 0 cparasitic c=12f
+xload4 ph4 0 cparasitic c=12f
 
-.save v(start) v(gate_open) v(ph1) v(ph2) v(ph3) v(ph4) v(vdd)
-.tran 0.5p 7n
+.save v(ph1) v(ph2) v(vdd)
+.tran 0.5p 7n 0 0.5p
 
 .control
 set num_threads=1
 run
-meas tran supply find v(vdd) at=100p
+meas tran supply find v(vdd) at=50p
 let half = supply/2
 
-* first start
-meas tran start_edge when v(start)=$&half rise=1
-meas tran ph1_first when v(ph1)=$&half rise=1
-meas tran gate_edge when v(gate_open)=$&half rise=1
-let first_ph1_ps = (ph1_first - start_edge)*1e12
-let gate_open_ps = (gate_edge - start_edge)*1e12
-print first_ph1_ps gate_open_ps
+* Element delay over E3, E4 and E1, first and tenth lap
+* Leave out the pass of E2, because its input is the injected edge of y1, which is slower than a ring edge.
+meas tran first2 when v(ph2)=$&half rise=1
+meas tran first1 when v(ph1)=$&half rise=2
+meas tran tenth2 when v(ph2)=$&half rise=10
+meas tran tenth1 when v(ph1)=$&half rise=11
+let first_pass_ps = (first1 - first2) / 3 * 1e12
+let steady_pass_ps = (tenth1 - tenth2) / 3 * 1e12
+let first_over_steady = first_pass_ps / steady_pass_ps
 
-* period and width over three laps
-meas tran ph1_r2 when v(ph1)=$&half rise=2
-meas tran ph1_r5 when v(ph1)=$&half rise=5
-meas tran ph1_f2 when v(ph1)=$&half fall=2
-let period_ps = (ph1_r5 - ph1_r2)/3*1e12
-let width_ps = (ph1_f2 - ph1_r2)*1e12
-print period_ps width_ps
-
-* second start must change nothing
-meas tran ph1_a when v(ph1)=$&half rise=1 td=4.2n
-meas tran ph1_b when v(ph1)=$&half rise=1 td=$&ph1_a
-let late_period_ps = (ph1_b - ph1_a)*1e12
-let phase_shift_ps = (ph1_a - ph1_first)*1e12 - late_period_ps*floor((ph1_a - ph1_first)/(ph1_b - ph1_a) + 0.5)
-print late_period_ps phase_shift_ps
-
-* stop with rn low
-meas tran ph1_end max v(ph1) from=6.6n to=7n
-meas tran ph2_end max v(ph2) from=6.6n to=7n
-meas tran ph3_end max v(ph3) from=6.6n to=7n
-meas tran ph4_end max v(ph4) from=6.6n to=7n
-let stopped_max_v = max(max(ph1_end, ph2_end), max(ph3_end, ph4_end))
-print stopped_max_v
+* First lap from the injected edge, tenth lap and pulse width at PH1
+meas tran rise1 when v(ph1)=$&half rise=1
+meas tran rise2 when v(ph1)=$&half rise=2
+meas tran rise10 when v(ph1)=$&half rise=10
+meas tran rise11 when v(ph1)=$&half rise=11
+meas tran fall10 when v(ph1)=$&half fall=10
+let first_lap_ps = (rise2 - rise1) * 1e12
+let lap_ps = (rise11 - rise10) * 1e12
+let width_ps = (fall10 - rise10) * 1e12
+print first_pass_ps steady_pass_ps first_over_steady first_lap_ps lap_ps width_ps
 .endc
 .end

@@ -10,11 +10,11 @@ xb m y vdd vss logic_buf
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Ring phases, 200 ps pulses 100 ps apart
-vp1 s1 0 pulse(0 {vdd} {tstart} 25p 25p 175p {tlap})
-vp2 s2 0 pulse(0 {vdd} {tstart+100p} 25p 25p 175p {tlap})
-vp3 s3 0 pulse(0 {vdd} {tstart+200p} 25p 25p 175p {tlap})
-vp4 s4 0 pulse(0 {vdd} {tstart+300p} 25p 25p 175p {tlap})
+* Ring phases, pulses of one element plus the reset delay (150 ps), 100 ps apart
+vp1 s1 0 pulse(0 {vdd} {tstart} 25p 25p 125p {tlap})
+vp2 s2 0 pulse(0 {vdd} {tstart+100p} 25p 25p 125p {tlap})
+vp3 s3 0 pulse(0 {vdd} {tstart+200p} 25p 25p 125p {tlap})
+vp4 s4 0 pulse(0 {vdd} {tstart+300p} 25p 25p 125p {tlap})
 r1 s1 t1 100
 r2 s2 t2 100
 r3 s3 t3 100
@@ -24,23 +24,22 @@ xt2 t2 ph2 vdd vss tapdrv
 xt3 t3 ph3 vdd vss tapdrv
 xt4 t4 ph4 vdd vss tapdrv
 
-* STOP, gate open, logic clear
+* STOP, gate open, gate clear from the logic
 vstop ss 0 pulse(0 {vdd} {tstop} 25p 25p 3n 20n)
 rstop ss stop 100
 vopen so 0 pwl(0 0 0.3n 0 0.33n {vdd})
 ropen so open 100
-vrn sr 0 pwl(0 0 0.1n 0 0.13n {vdd})
-rrn sr rn 100
-vclr sc 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
+vclr sc 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)
 rclr sc clrl 100
 xclr clrl clr vdd vss logic_buf
-xgate stop open vss rn stop_s vdd vss stop_gate
+xgate stop open clr stop_s vdd vss stop_gate
 
 * Phase samplers and delay paths
-xk1 ph1 stop_s k1 kb1 vdd vss sa_dff
-xk2 ph2 stop_s k2 kb2 vdd vss sa_dff
-xk3 ph3 stop_s k3 kb3 vdd vss sa_dff
-xk4 ph4 stop_s k4 kb4 vdd vss sa_dff
+xclk stop_s sample vdd vss logic_buf
+xk1 ph1 sample k1 kb1 vdd vss sa_dff
+xk2 ph2 sample k2 kb2 vdd vss sa_dff
+xk3 ph3 sample k3 kb3 vdd vss sa_dff
+xk4 ph4 sample k4 kb4 vdd vss sa_dff
 
 * Start the samplers from a previous all-low sample, as a binary state
 .ic v(k1)=0 v(k2)=0 v(k3)=0 v(k4)=0 v(kb1)={vdd} v(kb2)={vdd} v(kb3)={vdd} v(kb4)={vdd}
@@ -48,13 +47,18 @@ xd1 ph1 p1 vdd vss delay_cell
 xd2 ph2 p2 vdd vss delay_cell
 xd3 ph3 p3 vdd vss delay_cell
 xd4 ph4 p4 vdd vss delay_cell
-xds stop_s stop_d vdd vss delay_cell
-xsel p1 p2 p3 p4 k1 k2 k3 k4 stop_d clr fine_start fine_stop vdd vss fine_select
+xds sample stop_d vdd vss delay_cell
+xsel p1 p2 p3 p4 k1 kb1 k2 kb2 k3 kb3 k4 kb4 sample stop_d fine_start fine_stop vdd vss fine_select
 
 * Ring inputs and strobe buffers as loads
 xsb fine_stop strobe1 vdd vss logic_buf
 xhb fine_start hit vdd vss logic_buf
-xcw1 stop_s vss cparasitic c=15f
+xcw1 stop_s vss cparasitic c=4f
+xcw11 p1 vss cparasitic c=7f
+xcw12 p2 vss cparasitic c=7f
+xcw13 p3 vss cparasitic c=7f
+xcw14 p4 vss cparasitic c=7f
+xcw10 sample vss cparasitic c=8f
 xcw2 fine_stop vss cparasitic c=5f
 xcw3 fine_start vss cparasitic c=5f
 xcw4 strobe1 vss cparasitic c=40f
@@ -64,8 +68,8 @@ xcw7 ph2 vss cparasitic c=10f
 xcw8 ph3 vss cparasitic c=10f
 xcw9 ph4 vss cparasitic c=10f
 
-.tran 0.5p {tend}
-.save v(ph1) v(ph2) v(ph3) v(ph4) v(stop_s) v(k1) v(k2) v(k3) v(k4) v(fine_start) v(fine_stop) v(strobe1) v(clr)
+.tran 0.5p {tend} 0 0.5p
+.save v(ph1) v(ph2) v(ph3) v(ph4) v(p1) v(p2) v(p3) v(p4) v(sample) v(stop_s) v(k1) v(k2) v(k3) v(k4) v(fine_start) v(fine_stop) v(strobe1) v(clr)
 
 .control
 run
@@ -83,7 +87,7 @@ end
 print edges
 
 echo "select_sweep: phase code from the samplers"
-meas tran ts when v(stop_s)=0.6 rise=1
+meas tran ts when v(sample)=0.6 rise=1
 meas tran tk1 find v(k1) at=3.15n
 meas tran tk2 find v(k2) at=3.15n
 meas tran tk3 find v(k3) at=3.15n
@@ -114,5 +118,11 @@ let rdelay_ps = (tfstop - tr) * 1e12
 let sdelay_ps = (tfstart - ts) * 1e12
 let path_error_ps = rdelay_ps - sdelay_ps
 let strobe_delay_ps = (tstrobe - tr) * 1e12
-print residue_ps rdelay_ps sdelay_ps path_error_ps strobe_delay_ps
+meas tran tq1 when v(p1)=0.6 rise=1 td=$&tr
+meas tran tq2 when v(p2)=0.6 rise=1 td=$&tr
+meas tran tq3 when v(p3)=0.6 rise=1 td=$&tr
+meas tran tq4 when v(p4)=0.6 rise=1 td=$&tr
+let tq = c1 * tq3 + c2 * tq4 + c3 * tq1 + c4 * tq2
+let counted_to_strobe_ps = (tstrobe - tq) * 1e12
+print residue_ps rdelay_ps sdelay_ps path_error_ps strobe_delay_ps counted_to_strobe_ps
 .endc

@@ -7,32 +7,42 @@
 * Supply, control voltage and enables
 vdd vdd 0 {vdd}
 vtune vctrl 0 {vtune}
-vclear clr 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)
+vclear clr_source 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)
+rclear clr_source clr 100
 ven ring_en 0 {vdd}
 
 * Reference, fine START and fine STOP through 100 ohm with real edges
-vref ref_source 0 pulse(0 {vdd} 200p 25p 25p 175p 400p)
+vref ref_source 0 pulse(0 {vdd} 100p 25p 25p 175p 400p)
 rref ref_source ref_pin 100
 xin ref_pin ref vdd 0 io_buf
-vstart start_source 0 pwl(0 0 0.6n 0 0.63n {vdd})
+vstart start_source 0 pwl(0 0 0.6n 0 0.625n {vdd})
 rstart start_source fstart 100
-vstop stop_source 0 pwl(0 0 0.75n 0 0.78n {vdd})
+vstop stop_source 0 pwl(0 0 0.75n 0 0.775n {vdd})
 rstop stop_source fstop 100
 
 xline ref vctrl pref pfb vdd 0 replica_line
 xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd 0 vernier_core
 
-* Start with every ring node low
-.ic v(xline.p0)=0 v(xline.p1)=0 v(xline.p2)=0 v(xline.p3)=0 v(xline.p4)=0 v(xline.p5)=0 v(xline.p6)=0 v(xline.p7)=0 v(xline.p8)=0
+* Phase detector inputs and the lead flags' tap loads
+xpd_ref pref 0 cparasitic c=2f
+xpd_fb pfb 0 cparasitic c=2f
+xload_s1 s1 0 cparasitic c=12f
+xload_s2 s2 0 cparasitic c=12f
+xload_s3 s3 0 cparasitic c=12f
+xload_s4 s4 0 cparasitic c=12f
+xload_f1 f1 0 cparasitic c=12f
+xload_f2 f2 0 cparasitic c=12f
+xload_f3 f3 0 cparasitic c=12f
+xload_f4 f4 0 cparasitic c=12f
 
 .save v(pref) v(pfb) v(s1) v(f1)
 .tran 0.5p 3.4n 0 0.5p
 
-* Replica: third and fourth pulses, paired by count
-.meas tran t0a when v(pref)={vdd/2} rise=3
-.meas tran t4a when v(pfb)={vdd/2} rise=3
-.meas tran t0b when v(pref)={vdd/2} rise=4
-.meas tran t4b when v(pfb)={vdd/2} rise=4
+* Replica: sixth and seventh pulses, paired by count
+.meas tran t0a when v(pref)={vdd/2} rise=6
+.meas tran t4a when v(pfb)={vdd/2} rise=6
+.meas tran t0b when v(pref)={vdd/2} rise=7
+.meas tran t4b when v(pfb)={vdd/2} rise=7
 .meas tran t_replica_ps param='(t4a - t0a + t4b - t0b) / 8 * 1e12'
 
 * Rings: one element is a quarter of a lap, laps 2 to 5

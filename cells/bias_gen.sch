@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/generate/dll.py from its device table; edit the table and run make schematics.} -400 -480 0 0 0.25 0.25 {}
+T {Bias reference with start-up} -400 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=en}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=vbn}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=vbp}
@@ -47,24 +47,24 @@ C {lab_pin.sym} 1980 0 0 0 {name=l20 lab=vbp}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=vdd}
 T {feeds the NMOS cascode bias} 2060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l23 lab=vbcn}
 C {lab_pin.sym} -20 300 0 0 {name=l24 lab=vbcn}
 C {lab_pin.sym} 20 330 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l26 lab=vss}
-T {half width, keeps the output swing low} 60 240 0 0 0.2 0.2 {}
+T {sets the OTA cascodes one overdrive above the mirror} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l27 lab=vbcp}
 C {lab_pin.sym} 380 300 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 420 330 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l30 lab=vss}
 T {feeds the PMOS cascode bias} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP4 l=1u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP4 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 0 {name=l31 lab=vbcp}
 C {lab_pin.sym} 780 300 0 0 {name=l32 lab=vbcp}
 C {lab_pin.sym} 820 270 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 820 300 0 0 {name=l34 lab=vdd}
-T {narrow, keeps the folding sources saturated} 860 240 0 0 0.2 0.2 {}
+T {sets vbcp for the wide output cascodes} 860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l35 lab=enb}
 C {lab_pin.sym} 1180 300 0 0 {name=l36 lab=en}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/generate/dll.py from its device table; edit the table and run make schematics.} -400 -480 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=dn}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Input buffer} -400 -420 0 0 0.5 0.5 {}
-T {Written by cells/generate/rings.py from its device table; edit the table and run make schematics.} -400 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=vdd}

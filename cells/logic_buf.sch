@@ -8,7 +8,6 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-T {Written by cells/generate/capture.py from its device table; edit the table and run make schematics.} -400 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input stage} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}

@@ -18,14 +18,11 @@ L 4 -80 -10 -60 -10 {}
 T {rn} -55 -16 0 0 0.15 0.15 {}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=rn dir=in}
 L 4 60 -30 80 -30 {}
-T {sel} 31 -36 0 0 0.15 0.15 {}
+T {sel} 35 -36 0 0 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=sel dir=out}
 L 4 60 -10 80 -10 {}
-T {clr} 31 -16 0 0 0.15 0.15 {}
+T {clr} 35 -16 0 0 0.15 0.15 {}
 B 5 77.5 -12.5 82.5 -7.5 {name=clr dir=out}
-L 4 60 10 80 10 {}
-T {gate_open} -17 4 0 0 0.15 0.15 {}
-B 5 77.5 7.5 82.5 12.5 {name=gate_open dir=out}
 L 4 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.15 0.15 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}

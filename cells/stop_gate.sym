@@ -7,30 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 120 {}
-L 4 60 120 -60 120 {}
-L 4 -60 120 -60 -20 {}
-L 4 -80 0 -60 0 {}
-L 4 -80 20 -60 20 {}
-L 4 -80 40 -60 40 {}
-L 4 -80 60 -60 60 {}
-L 4 60 0 80 0 {}
-L 4 -80 80 -60 80 {}
-L 4 -80 100 -60 100 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=stop dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=open dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=reopen dir=in}
-B 5 -82.5 57.5 -77.5 62.5 {name=rn dir=in}
-B 5 77.5 -2.5 82.5 2.5 {name=stop_s dir=out}
-B 5 -82.5 77.5 -77.5 82.5 {name=vdd dir=inout}
-B 5 -82.5 97.5 -77.5 102.5 {name=vss dir=inout}
-T {stop} -55 -8 0 0 0.15 0.15 {}
-T {open} -55 12 0 0 0.15 0.15 {}
-T {reopen} -55 32 0 0 0.15 0.15 {}
-T {rn} -55 52 0 0 0.15 0.15 {}
-T {stop_s} 20 -8 0 0 0.15 0.15 {}
-T {vdd} -55 72 0 0 0.15 0.15 {}
-T {vss} -55 92 0 0 0.15 0.15 {}
-T {@symname} -40 102 0 0 0.2 0.2 {}
-T {@name} -40 -38 0 0 0.2 0.2 {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 -80 -30 -60 -30 {}
+T {stop} -55 -36 0 0 0.15 0.15 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=stop dir=in}
+L 4 -80 -10 -60 -10 {}
+T {open} -55 -16 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=open dir=in}
+L 4 -80 10 -60 10 {}
+T {clr} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=clr dir=in}
+L 4 60 -30 80 -30 {}
+T {stop_s} 25 -36 0 0 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=stop_s dir=out}
+L 4 -80 30 -60 30 {}
+T {vdd} -55 24 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=vdd dir=inout}
+L 4 -80 50 -60 50 {}
+T {vss} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=vss dir=inout}
+T {@symname} -40 55 0 0 0.2 0.2 {}
+T {@name} -40 -70 0 0 0.2 0.2 {}

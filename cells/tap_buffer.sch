@@ -5,30 +5,30 @@ V {}
 S {}
 E {}
 T {Ring tap buffer} -400 -420 0 0 0.5 0.5 {}
-T {Written by cells/generate/rings.py from its device table; edit the table and run make schematics.} -400 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {small load on the ring node} 45 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=ab}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=a}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=P2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ab}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=y}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {drives about 20 fF of taps} 845 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=N2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=y}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ab}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
+T {small, the ring node's falling edge is not timed} 45 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l5 lab=ab}
+C {lab_pin.sym} -20 300 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 20 330 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l8 lab=vss}
+T {skewed for the rising edge of the ring node} 45 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=P2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ab}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=y}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+T {drives about 20 fF of taps} 445 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=N2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l13 lab=y}
+C {lab_pin.sym} 380 300 0 0 {name=l14 lab=ab}
+C {lab_pin.sym} 420 330 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l16 lab=vss}

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of teal-vernier was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases through it. A second reading of the plan against the specification found six more cases. Every
+concrete cases through it. A second reading of the plan against the specification found six more cases (C1 to
+C6), and the runs of the first transistor cut showed six faults of the plan (R12 to R17). A review of the revised
+plan then found R18 to R23, of which R20 to R22 repeat C2, C5 and C1. Every
 finding below held for the plan as it stood, and the design was changed at the cause. The last column names the
 run that covers each finding now, or says why none does yet. What the review targets gave is in
 ``doc/review_results.rst``.
@@ -81,6 +83,79 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Minor
      - Measured times replace the estimate, and transients end once their figures are decided.
      - The per-run times in the sign-off logs, reported in the README.
+   * - R12
+     - An element reset from two elements downstream had one element delay minus the reset path to re-arm, so
+       at the 400 ps reference the replica line's pulses grew every period until they were lost.
+     - Serious
+     - Handshake element: the mux is a NAND of a, sel and the element's own yk, and the latch on y is reset by
+       the next element's phase as a level. Every margin is then about one element.
+     - ``replica_laps`` and ``ring_start`` at tt at 0.30, 0.58 and 0.90 V: ten laps with no lost pulse. Not run
+       yet at ss_hot and ff_cold.
+   * - R13
+     - A Vernier element reset from three downstream could not be reset at all in a four-element ring.
+     - Serious
+     - The same handshake element in both Vernier rings, and a lead flag per stage (set by the slow tap,
+       cleared after the fast tap) read by a sampler clocked through a gate matched to the flag's set path.
+     - The residue sweep of R3 (``lead_sweep``, bench sources in place of the rings) at tt: missed, see R16.
+   * - R14
+     - The tuning capacitors carried charge from one pass to the next, so the first pass after idle was slower
+       than the steady state and every later code was offset.
+     - Serious
+     - A PMOS precharges the tuning capacitor from vdd while the element's input is low, so every pass starts
+       from a full capacitor.
+     - ``ring_start`` at tt: first pass within 0.2% of the tenth lap at 0.30, 0.58 and 0.90 V, and at ff_cold
+       at 0.30 V.
+   * - R15
+     - The lock point sat at the end of the tuning range, below the OTA's output range.
+     - Serious
+     - Tuning sized so that the line locks mid-range (0.58 V at tt), inside the OTA's range of about 0.2 to
+       0.95 V.
+     - ``dll_lock`` prints ``vctrl_lock_v`` and the line at the OTA's limits, ``ota_loop`` the range at both
+       temperature ends. The reach at ss_hot and ff_cold is still missed (see ``signoff/pending``).
+   * - R16
+     - The sampler was far slower than the budgets built on it, so the fine count froze a lap late.
+     - Serious
+     - The sampler's budget stands and is measured.
+     - ``sampler`` prints clock to q against separation. Still missed at tt, see ``signoff/pending``.
+   * - R17
+     - CI could not finish with the first cut's device count.
+     - Serious
+     - Element budgets (16 MOSFETs in the coarse element against 45 before) and short lock searches.
+     - The run times in the README. A whole-circuit run still takes far longer than its budget.
+   * - R18
+     - A held start level fired the first element of a ring twice, which at ff_cold could lock the loop on a
+       200 ps line.
+     - Serious
+     - Every ring and the replica line are started through b by one start_pulse design.
+     - ``dll_lock`` prints ``p0_pulses_per_period``. The closed loop has not finished a run yet.
+   * - R19
+     - The phase overlap was narrower than the spread of the samplers' sampling instants.
+     - Serious
+     - The reset delay is at least 30 ps at ff_cold.
+     - 32 ps at ff_cold at 0.30 V, from a waveform run of the ring. The 1 ps sweep across the falling edges is
+       not run.
+   * - R20
+     - Strobe 1 came later than R + D by the mux, the one-shot and the strobe buffer.
+     - Serious
+     - The lap counters count the phases after the delay cells, so strobe 1 follows the counted edge by the
+       one-shot and its buffer alone.
+     - ``make review-r2`` prints the delay from the counted phase to strobe 1.
+   * - R21
+     - The fine START flip-flop read a gate that its own STOP had closed.
+     - Serious
+     - Acceptance is one evaluation on the undelayed STOP, and its output is held until the logic clears it.
+     - The conversion benches and ``make review-r8``.
+   * - R22
+     - Nothing closed the STOP gate at the end of the range.
+     - Serious
+     - The logic stops the START latch at 256 laps, the lap count has a ninth bit and a hit past code 8191 is
+       dropped.
+     - The code arithmetic. The whole-circuit run across the range end is not built.
+   * - R23
+     - The freeze latch had no margin at ss_hot.
+     - Minor
+     - Stages 1 to 3 reach the pattern latch through an inverter pair.
+     - Not covered: the sweep at ss_hot needs a working sampler first.
    * - C1
      - Nothing closed the STOP gate at the end of the range, so an echo after 102.4 ns read as a short valid code
        once the 8-bit lap count had wrapped, and a STOP before the next START could pass.

@@ -2,7 +2,8 @@ Review targets
 ==============
 
 The review targets are make targets that run one bench at tt through ``signoff sim``. Each writes its output to
-``doc/review/``. The table gives what was run for this cut of the design, and what was not.
+``doc/review/``. The table gives what was run for this cut of the design, and what was not. Every figure comes
+from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -12,17 +13,20 @@ The review targets are make targets that run one bench at tt through ``signoff s
      - Finding
      - Result
    * - ``review-r2``
-     - R2, C2, C3: one fine STOP edge at R + D for every STOP position, and the delay from R to strobe 1
-     - Run with 20 ps steps over one lap (``make review-r2 STEP=20``), output in
-       ``doc/review/r2_tt_step20ps.txt``: one fine STOP edge at each of the 21 points, R to strobe 1 in 667 to
-       673 ps, which is the open second-review case 2. The 5 ps and 1 ps steps and the other corners were not run.
-       The fine-select bench drives the phases from its own sources, not from the coarse ring.
+     - R2, R20, C3: one fine STOP edge for every STOP position, and the delay from the counted phase to strobe 1
+     - Not run as a sweep for this cut. One point of the select bench at tt (STOP 150 ps after PH2 of the bench's
+       ring) gave one fine STOP edge, and 197 ps from the delayed reference phase to strobe 1. The bench drives the
+       phases from its own sources, not from the coarse ring.
    * - ``review-r6``
      - R6: detector reset width and charge per cycle
-     - Not run for this cut. The detector and pump were being reworked, and the loop does not lock yet.
+     - Run while designing, not through the target: reset 118 ps at tt and 183 ps at ss_hot against 55 ps at ss,
+       UP against DOWN charge -0.17% at tt. At ss_hot the bench's pulses overran its half-period split, so the
+       charge figures there are not valid.
    * - ``review-r8``
      - R8: STOPs at 1.7 and 2.3 ns, code0 equal to the single-STOP code
-     - Not run. The whole circuit does not convert yet.
+     - Not run. The whole circuit has not converted yet.
    * - none yet
-     - R3, R5, R7, R9, C1, C6
-     - Not built. Each stands in ``signoff/pending`` with its reason.
+     - R3, R5, R7, R9, R19, R22, C6
+     - Not built. Each stands in ``signoff/pending`` with its reason. The residue sweep of R3 was run with bench
+       sources in place of the rings (``lead_sweep`` at tt): 11 of 37 points missed, with jumps of 4 or more near
+       the stage-4 boundaries.

@@ -23,8 +23,6 @@ xw_upb upb vss cparasitic c=2f
 xw_dn dn vss cparasitic c=2f
 xw_dnb dnb vss cparasitic c=2f
 xw_vg vg vss cparasitic c=4f
-xw_pref pref vss cparasitic c=4f
-xw_pfb pfb vss cparasitic c=4f
 xw_vbn vbn vss cparasitic c=10f
 xw_vbp vbp vss cparasitic c=10f
 xw_vbcn vbcn vss cparasitic c=6f

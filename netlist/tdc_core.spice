@@ -1,10 +1,9 @@
 * teal-vernier core
 
-* Whole analog core: the conversion control drives the *_l ports through logic_buf
-* and reads every other logic-side port through its bridges.
-.subckt tdc_core start stop ref en
-+ ring_rn_l gate_rn_l reopen_l fine_clr_l count_rn_l
-+ clk_ctl run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 ck1 ck2 ck3 ck4
+* The conversion control drives the *_l ports through logic_buf and reads every other
+* logic-side port through its bridges.
+.subckt tdc_core start stop ref en ring_rn_l stop_clr_l fine_clr_l count_rn_l
++ clk_ctl run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 k1 k2 k3 k4
 + laps0 laps1 laps2 pat1 pat2 pat3 vctrl vdd vss
 
 * Input buffers, one design for all three
@@ -17,38 +16,38 @@ xw_ref ref_b vss cparasitic c=6f
 
 * Logic outputs into the analog core
 xl_ring ring_rn_l ring_rn vdd vss logic_buf
-xl_gate gate_rn_l gate_rn vdd vss logic_buf
-xl_reopen reopen_l reopen vdd vss logic_buf
-xl_clr fine_clr_l fine_clr vdd vss logic_buf
+xl_stop stop_clr_l stop_clr vdd vss logic_buf
+xl_fine fine_clr_l fine_clr vdd vss logic_buf
 xl_count count_rn_l count_rn vdd vss logic_buf
 xw_ring ring_rn vss cparasitic c=4f
-xw_gate gate_rn vss cparasitic c=4f
-xw_reopen reopen vss cparasitic c=4f
-xw_clr fine_clr vss cparasitic c=12f
+xw_stop_clr stop_clr vss cparasitic c=4f
+xw_fine fine_clr vss cparasitic c=20f
 xw_count count_rn vss cparasitic c=8f
 
-* Coarse ring and its DLL
-xring start_b ring_rn vctrl run gate_open ph1 ph2 ph3 ph4 vdd vss coarse_ring
+* START latch, coarse ring and DLL
+xctl start_b ring_rn run ring_clr vdd vss ring_ctrl
+xring run ring_clr vctrl ph1 ph2 ph3 ph4 vdd vss coarse_ring
 xdll ref_b en vctrl pref pfb vdd vss dll
+xw_run run vss cparasitic c=6f
+xw_ring_clr ring_clr vss cparasitic c=10f
 xw_vctrl vctrl vss cparasitic c=40f
-xw_open gate_open vss cparasitic c=4f
-xw_run run vss cparasitic c=4f
 xw_ph1 ph1 vss cparasitic c=8f
 xw_ph2 ph2 vss cparasitic c=8f
 xw_ph3 ph3 vss cparasitic c=8f
 xw_ph4 ph4 vss cparasitic c=8f
-xw_strobe1 strobe1 vss cparasitic c=10f
 
-* Phase capture, lap counters and divider
-xcap stop_b gate_open reopen gate_rn count_rn ph1 ph2 ph3 ph4 strobe1 ref_b
-+ stop_s k1 k2 k3 k4 xb1 yb1 cxb0 cxb1 cyb0 cyb1 ck1 ck2 ck3 ck4 clk_ctl vdd vss coarse_capture
-xw_stop_s stop_s vss cparasitic c=6f
+* STOP gate, phase samplers, lap counters and divider
+xcap stop_b run stop_clr count_rn ph1 ph2 ph3 ph4 p2 p4 strobe1 ref_b sample
++ k1 kb1 k2 kb2 k3 kb3 k4 kb4 xb1 yb1 cxb0 cxb1 cyb0 cyb1 clk_ctl vdd vss coarse_capture
 xw_k1 k1 vss cparasitic c=4f
 xw_k2 k2 vss cparasitic c=4f
 xw_k3 k3 vss cparasitic c=4f
 xw_k4 k4 vss cparasitic c=4f
+xw_sample sample vss cparasitic c=6f
+xw_p2 p2 vss cparasitic c=4f
+xw_p4 p4 vss cparasitic c=4f
 
 * Fine stage
-xfine ph1 ph2 ph3 ph4 k1 k2 k3 k4 stop_s fine_clr vctrl hit strobe1 strobe2
+xfine ph1 ph2 ph3 ph4 k1 kb1 k2 kb2 k3 kb3 k4 kb4 sample fine_clr vctrl p2 p4 hit strobe1 strobe2
 + laps0 laps1 laps2 pat1 pat2 pat3 halt vdd vss fine_stage
 .ends

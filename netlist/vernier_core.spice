@@ -2,17 +2,21 @@
 
 .subckt vernier_core fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
 
-* Slow (START) ring, each element reset by the node two stages on
-xs1 sn4 fstart ring_en sn3 clr sn1 vctrl vdd vss vernier_slow_element
-xs2 sn1 vss vdd sn4 clr sn2 vctrl vdd vss vernier_slow_element
-xs3 sn2 vss vdd sn1 clr sn3 vctrl vdd vss vernier_slow_element
-xs4 sn3 vss vdd sn2 clr sn4 vctrl vdd vss vernier_slow_element
+* Start pulses from the fine START and STOP levels
+xstart_s fstart sbn vdd vss start_pulse
+xstart_f fstop fbn vdd vss start_pulse
+
+* Slow (START) ring, each element reset by the next
+xs1 sn4 sbn ring_en sn2 clr sn1 vctrl vdd vss vernier_slow_element
+xs2 sn1 vdd vdd sn3 clr sn2 vctrl vdd vss vernier_slow_element
+xs3 sn2 vdd vdd sn4 clr sn3 vctrl vdd vss vernier_slow_element
+xs4 sn3 vdd vdd sn1 clr sn4 vctrl vdd vss vernier_slow_element
 
 * Fast (STOP) ring
-xf1 fn4 fstop ring_en fn3 clr fn1 vctrl vdd vss coarse_element
-xf2 fn1 vss vdd fn4 clr fn2 vctrl vdd vss coarse_element
-xf3 fn2 vss vdd fn1 clr fn3 vctrl vdd vss coarse_element
-xf4 fn3 vss vdd fn2 clr fn4 vctrl vdd vss coarse_element
+xf1 fn4 fbn ring_en fn2 clr fn1 vctrl vdd vss coarse_element
+xf2 fn1 vdd vdd fn3 clr fn2 vctrl vdd vss coarse_element
+xf3 fn2 vdd vdd fn4 clr fn3 vctrl vdd vss coarse_element
+xf4 fn3 vdd vdd fn1 clr fn4 vctrl vdd vss coarse_element
 
 * Tap buffers
 xts1 sn1 s1 vdd vss tap_buffer

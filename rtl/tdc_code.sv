@@ -4,7 +4,7 @@ module tdc_code #(
   parameter int N_OFFSET = 8
 ) (
   input  logic [3:0]  phase,      // captured samples of PH4..PH1
-  input  logic [1:0]  x_low,
+  input  logic [1:0]  x_low,      // Johnson count {b1, b0}: 00, 01, 11, 10
   input  logic [1:0]  y_low,
   input  logic [6:0]  x_s1,
   input  logic [6:0]  x_s2,
@@ -21,6 +21,7 @@ module tdc_code #(
   logic [2:0]  j;
   logic        unique_k;
   logic [8:0]  x_full, y_full, lap;
+  logic [1:0]  x_bin, y_bin;
   logic [4:0]  n;
   logic signed [15:0] full;
 
@@ -43,9 +44,13 @@ module tdc_code #(
   // Reference edge R is PH(k+2)
   assign j = (k > 3'd2) ? k - 3'd2 : k + 3'd2;
 
+  // Johnson low bits to binary
+  assign x_bin = {x_low[1], x_low[1] ^ x_low[0]};
+  assign y_bin = {y_low[1], y_low[1] ^ y_low[0]};
+
   // Strobe 2 serves the first two laps after a rollover
-  assign x_full = {(x_low[1] ? x_s1 : x_s2), x_low};
-  assign y_full = {(y_low[1] ? y_s1 : y_s2), y_low};
+  assign x_full = {(x_bin[1] ? x_s1 : x_s2), x_bin};
+  assign y_full = {(y_bin[1] ? y_s1 : y_s2), y_bin};
 
   // Lap m of R: X counts PH4, Y counts PH2
   always_comb

@@ -23,8 +23,7 @@ module tdc_ctl #(
 
   // To the analog core
   output logic        ring_rn,
-  output logic        gate_rn,
-  output logic        reopen,
+  output logic        stop_clr,
   output logic        fine_clr,
   output logic        count_rn,
 
@@ -38,7 +37,7 @@ module tdc_ctl #(
   output logic        busy
 );
 
-  typedef enum logic [2:0] {ARM, IDLE, WAIT_HIT, WAIT_FINE, STORE, CLEAR, REOPEN, FINISH} state_t;
+  typedef enum logic [3:0] {ARM, IDLE, WAIT_HIT, WAIT_FINE, STORE, CLEAR, REOPEN, WAIT_LOW, FINISH} state_t;
 
   state_t      state;
   logic [3:0]  timer;
@@ -77,8 +76,7 @@ module tdc_ctl #(
       timer    <= '0;
       hits     <= '0;
       ring_rn  <= 1'b0;
-      gate_rn  <= 1'b0;
-      reopen   <= 1'b0;
+      stop_clr <= 1'b1;
       fine_clr <= 1'b1;
       count_rn <= 1'b0;
       busy     <= 1'b0;
@@ -89,14 +87,13 @@ module tdc_ctl #(
       error0   <= 1'b0;
       error1   <= 1'b0;
     end else begin
-      reopen <= 1'b0;
       timer  <= timer + 4'd1;
       case (state)
         // Release the clears and arm the START latch
         ARM: begin
           count_rn <= 1'b1;
           fine_clr <= 1'b0;
-          gate_rn  <= 1'b1;
+          stop_clr <= 1'b0;
           ring_rn  <= 1'b1;
           state    <= IDLE;
         end
@@ -147,21 +144,29 @@ module tdc_ctl #(
         end
 
         // Hold the clear until the fine stage is seen empty
-        CLEAR: if (timer[1] && !hit_s && !halt_s && !strobe2_s) begin
+        CLEAR: if (timer[1] && !halt_s && !strobe2_s) begin
           fine_clr <= 1'b0;
           state    <= REOPEN;
         end
 
+        // Reopen the STOP gate for one cycle while a hit is still to come
         REOPEN: begin
           if (hits != 2'd2 && !range_over_s)
-            reopen <= 1'b1;
-          state <= WAIT_HIT;
+            stop_clr <= 1'b1;
+          state <= WAIT_LOW;
+        end
+
+        // The one-shots fall with the accepted STOP, so wait until the old hit is gone
+        WAIT_LOW: begin
+          stop_clr <= 1'b0;
+          if (!hit_s)
+            state <= WAIT_HIT;
         end
 
         // Stop the ring, then clear and re-arm
         FINISH: begin
           busy     <= 1'b0;
-          gate_rn  <= 1'b0;
+          stop_clr <= 1'b1;
           count_rn <= 1'b0;
           fine_clr <= 1'b1;
           if (timer[1]) begin

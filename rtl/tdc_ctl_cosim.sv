@@ -4,7 +4,7 @@ module tdc_ctl_cosim #(
   parameter int N_OFFSET = 8
 ) (
   input  logic [0:22] din,
-  output logic [0:35] dout
+  output logic [0:34] dout
 );
 
   tdc_ctl #(.N_OFFSET(N_OFFSET)) control (
@@ -13,10 +13,10 @@ module tdc_ctl_cosim #(
     .x_low({din[10], din[9]}), .y_low({din[12], din[11]}),
     .phase({din[16], din[15], din[14], din[13]}),
     .laps({din[19], din[18], din[17]}), .pattern({din[22], din[21], din[20]}),
-    .ring_rn(dout[0]), .gate_rn(dout[1]), .reopen(dout[2]), .fine_clr(dout[3]), .count_rn(dout[4]),
-    .code0(dout[5:17]),
-    .code1(dout[18:30]),
-    .valid0(dout[31]), .valid1(dout[32]), .error0(dout[33]), .error1(dout[34]), .busy(dout[35])
+    .ring_rn(dout[0]), .stop_clr(dout[1]), .fine_clr(dout[2]), .count_rn(dout[3]),
+    .code0(dout[4:16]),
+    .code1(dout[17:29]),
+    .valid0(dout[30]), .valid1(dout[31]), .error0(dout[32]), .error1(dout[33]), .busy(dout[34])
   );
 
 endmodule

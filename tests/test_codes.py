@@ -64,9 +64,55 @@ def test_error_in_lsb_both_signs():
         codes.error_lsb(10, -1e-9)
 
 
-def test_coarse_error_threshold():
-    # 0.6 % of 12.9 ns is 6.19 LSB, so the bound is 14.19 LSB
-    assert not codes.is_coarse_error(1032 + 14, 12.9e-9)
-    assert codes.is_coarse_error(1032 + 15, 12.9e-9)
-    assert codes.is_coarse_error(1032 - 15, 12.9e-9)
-    assert not codes.is_coarse_error(24 + 7, 0.3e-9)
+RING = [[1e-9 + 400e-12 * lap + 100e-12 * phase for lap in range(6)] for phase in range(4)]
+
+
+def test_fine_count():
+    assert codes.fine_count(2, (1, 1, 0)) == 10
+    assert codes.fine_count(0, (0, 0, 0)) == 0
+    with pytest.raises(ValueError):
+        codes.fine_count(2, (1, 2, 0))
+    with pytest.raises(ValueError):
+        codes.fine_count(-1, (0, 0, 0))
+
+
+def test_coarse_count_inverts_the_code():
+    # R = PH3 of lap 2 is edge 11: code = 88 - 13 - 8
+    assert codes.coarse_count(67, 13, 8) == 11
+    with pytest.raises(ValueError):
+        codes.coarse_count(68, 13, 8)
+
+
+def test_reference_edge_counts_from_ph1():
+    assert codes.reference_edge(RING, 1e-9) == 1
+    assert codes.reference_edge(RING, 1e-9 + 1000e-12 + 20e-12) == 11
+    assert codes.reference_edge(RING, 1e-9 + 1000e-12 - 20e-12) == 11
+    assert codes.reference_edge(RING, 1e-9 + 1100e-12 - 40e-12) == 12
+
+
+def test_reference_edge_rejects_a_broken_ring():
+    swapped = [RING[1], RING[0], RING[2], RING[3]]
+    with pytest.raises(ValueError):
+        codes.reference_edge(swapped, 1.5e-9)
+    missing = [RING[0], RING[1][:2], RING[2], RING[3]]
+    with pytest.raises(ValueError):
+        codes.reference_edge(missing, 1.5e-9)
+    with pytest.raises(ValueError):
+        codes.reference_edge(RING, 0.5e-9)
+    with pytest.raises(ValueError):
+        codes.reference_edge(RING[:3], 1.5e-9)
+
+
+def test_coarse_error_one_element_either_way():
+    # R measured at edge 11; the code names edge 11, 10 or 12
+    assert not codes.is_coarse_error(67, 13, 8, RING, 2.0e-9)
+    assert codes.is_coarse_error(67 - 8, 13, 8, RING, 2.0e-9)
+    assert codes.is_coarse_error(67 + 8, 13, 8, RING, 2.0e-9)
+
+
+def test_value_at_a_time():
+    changes = codes.read_vcd(VCD)
+    assert codes.value_at(changes, "code0_0", 0.5e-12) == "0"
+    assert codes.value_at(changes, "code0_0", 1e-12) == "1"
+    with pytest.raises(ValueError):
+        codes.value_at(changes, "code0_9", 1e-12)

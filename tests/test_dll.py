@@ -61,3 +61,21 @@ def test_period_error_both_signs():
     assert dll.period_error(launch, np.full(100, 398.0e-12), 400e-12, 20e-9) == pytest.approx(2.0e-12)
     with pytest.raises(ValueError):
         dll.period_error(launch[:1], np.full(1, 400e-12), 400e-12, 20e-9)
+
+
+def test_one_pulse_per_period():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = square(time, np.arange(0.1e-9, 3.8e-9, 0.4e-9))
+    assert dll.pulses_per_period(time, wave, 0.6, 400e-12) == 1
+
+
+def test_second_pulse_inside_a_period_is_counted():
+    time = np.arange(0, 4e-9, 1e-12)
+    starts = list(np.arange(0.1e-9, 3.8e-9, 0.4e-9)) + [1.85e-9]
+    wave = square(time, sorted(starts), width=80e-12)
+    assert dll.pulses_per_period(time, wave, 0.6, 400e-12) == 2
+
+
+def test_no_pulse_gives_zero():
+    time = np.arange(0, 1e-9, 1e-12)
+    assert dll.pulses_per_period(time, np.zeros_like(time), 0.6, 400e-12) == 0

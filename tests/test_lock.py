@@ -23,8 +23,9 @@ def test_finds_the_400_ps_point_of_a_curved_law(monkeypatch):
     calls = fake_line(monkeypatch, lambda v: 600.0 - 300.0 * v + 40.0 * v * v)
     vtune, shortest, longest = lock.locked_vtune(Corner())
     assert 600.0 - 300.0 * vtune + 40.0 * vtune ** 2 == pytest.approx(400.0, abs=0.3)
-    assert (shortest, longest) == (pytest.approx(600 - 360 + 57.6), 600.0)
-    assert len(calls) <= 8
+    assert (shortest, longest) == (pytest.approx(600 - 270 + 32.4), pytest.approx(600 - 90 + 3.6))
+    assert len(calls) <= 5
+    assert min(calls) == pytest.approx(0.3) and max(calls) == pytest.approx(0.9)
 
 
 def test_law_the_other_way_round_is_not_found(monkeypatch):
@@ -40,7 +41,7 @@ def test_line_that_cannot_reach_fails(monkeypatch):
 
 
 def test_a_dead_line_at_the_long_end_is_bisected(monkeypatch):
-    fake_line(monkeypatch, lambda v: float("inf") if v < 0.1 else 520.0 - 200.0 * v)
+    fake_line(monkeypatch, lambda v: float("inf") if v < 0.4 else 520.0 - 200.0 * v)
     vtune, shortest, longest = lock.locked_vtune(Corner())
     assert 520.0 - 200.0 * vtune == pytest.approx(400.0, abs=0.5)
     assert longest == float("inf")

@@ -41,6 +41,16 @@ def final(changes, name):
     return changes[name][-1][1]
 
 
+def value_at(changes, name, time):
+    """The value of a signal at a time: its last change at or before it."""
+    if not changes.get(name):
+        raise ValueError(f"signal {name} is missing or never set")
+    earlier = [value for when, value in changes[name] if when <= time]
+    if not earlier:
+        raise ValueError(f"signal {name} has no value at {time:.6g} s")
+    return earlier[-1]
+
+
 def rise_time(changes, name):
     """When a signal last went to 1; an error if it ends anywhere else."""
     if final(changes, name) != "1":
@@ -66,6 +76,40 @@ def error_lsb(code, interval):
     return abs(code - interval / LSB)
 
 
-def is_coarse_error(code, interval):
-    """A conversion off by 8 LSB or more beyond the 0.6 % gain allowance."""
-    return error_lsb(code, interval) >= 0.006 * interval / LSB + 8
+def fine_count(laps, pattern):
+    """n = 4 L + P from the fast laps with a stage-4 lead and the latched stage 1 to 3 leads."""
+    if not 0 <= laps <= 7 or any(bit not in (0, 1) for bit in pattern) or len(pattern) != 3:
+        raise ValueError(f"laps {laps} and pattern {pattern} are not a fine count")
+    return 4 * laps + sum(pattern)
+
+
+def coarse_count(code, n, offset):
+    """4 m + j of the reference edge named by a code, from code = 8 (4 m + j) - n - N_offset."""
+    total = code + n + offset
+    if total % 8:
+        raise ValueError(f"code {code} with n = {n} and N_offset = {offset} names no ring edge")
+    return total // 8
+
+
+def reference_edge(phase_edges, when):
+    """4 m + j of the phase rising edge nearest to a time, counting from PH1 of lap 0 as 1.
+
+    phase_edges holds the rising-edge times of PH1 to PH4; they must take turns in ring order."""
+    if len(phase_edges) != 4:
+        raise ValueError(f"a ring has four phases, not {len(phase_edges)}")
+    merged = sorted((float(time), phase) for phase, times in enumerate(phase_edges) for time in times)
+    if not merged or merged[0][1] != 0:
+        raise ValueError("the ring does not start at PH1")
+    order = [phase for _, phase in merged]
+    if any(later != (earlier + 1) % 4 for earlier, later in zip(order, order[1:])):
+        raise ValueError("the phase edges do not take turns in ring order")
+    times = [time for time, _ in merged]
+    nearest = min(range(len(times)), key=lambda index: abs(times[index] - when))
+    if not times[0] - 50e-12 <= when <= times[-1] + 50e-12:
+        raise ValueError(f"{when:.6g} s lies outside the ring's edges")
+    return nearest + 1
+
+
+def is_coarse_error(code, n, offset, phase_edges, reference_time):
+    """A conversion whose code names another ring edge than the one the fine stage measured from."""
+    return coarse_count(code, n, offset) != reference_edge(phase_edges, reference_time)

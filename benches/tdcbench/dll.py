@@ -36,3 +36,17 @@ def period_error(launch, delay, target, window):
     if last.sum() < 2:
         raise ValueError("the window holds fewer than two pulses")
     return abs(float(np.mean(delay[last])) - target)
+
+
+def pulses_per_period(time, wave, level, period):
+    """The largest number of rising edges inside one period, the periods placed half a period before the first edge.
+
+    A line that fires its first element twice in a reference period gives 2 here."""
+    rises = edges.crossings(time, wave, level, "rise")
+    if rises.size == 0:
+        return 0
+    bins = np.arange(rises[0] - period / 2, time[-1], period)
+    if bins.size < 2:
+        return int(rises.size)
+    counts, _ = np.histogram(rises, bins)
+    return int(counts.max())

@@ -3,6 +3,9 @@ from . import sim
 
 PERIOD_PS = 400.0
 TOLERANCE_PS = 0.25
+# Output range of the loop's OTA, taken at every corner; the lock point must lie inside it
+OTA_LOW_V = 0.30
+OTA_HEADROOM_V = 0.30
 
 
 def line_delay(corner, vtune, tag):
@@ -27,18 +30,21 @@ def next_point(low, high, slow, fast, halve):
     return low + (high - low) * (slow - PERIOD_PS) / (slow - fast)
 
 
-def locked_vtune(corner, steps=4):
-    """Search vctrl for a 400 ps line: two halvings of the bracket, then false position.
+def locked_vtune(corner, steps=3, measure=None):
+    """Search vctrl for a 400 ps line between the OTA's output limits: two halvings of the
+    bracket, then false position. measure(corner, vtune, tag) gives the delay of four elements
+    in ps, the replica line's by default.
 
-    Returns the locked vctrl and the line delays at vctrl = vdd and vctrl = 0."""
-    low, high = 0.0, corner.vdd
-    slow, fast = line_delay(corner, low, "low"), line_delay(corner, high, "high")
+    Returns the locked vctrl and the delays at the upper and the lower limit."""
+    measure = measure or line_delay
+    low, high = OTA_LOW_V, corner.vdd - OTA_HEADROOM_V
+    slow, fast = measure(corner, low, "low"), measure(corner, high, "high")
     longest, shortest = slow, fast
     if fast == float("inf") or not fast <= PERIOD_PS <= slow:
-        raise SystemExit(f"the replica line spans {fast:.1f} to {slow:.1f} ps and cannot reach {PERIOD_PS:.0f} ps")
+        raise SystemExit(f"four elements span {fast:.1f} to {slow:.1f} ps inside the OTA's range and cannot reach {PERIOD_PS:.0f} ps")
     for step in range(steps):
         vtune = next_point(low, high, slow, fast, step < 2)
-        delay = line_delay(corner, vtune, f"step{step}")
+        delay = measure(corner, vtune, f"step{step}")
         print(f"  vtune {vtune:.4f} V: {delay:.2f} ps", flush=True)
         if abs(delay - PERIOD_PS) < TOLERANCE_PS:
             break

@@ -4,7 +4,7 @@ coarse_element, attempt 5: set window from the input edge, lock point at the end
 Design
 ------
 
-This is the version in ``cells/coarse_element.sch``. The mux node m is a NAND3 of a, a window on the rising edge
+This was the version in ``cells/coarse_element.sch`` before attempt 6. The mux node m is a NAND3 of a, a window on the rising edge
 of a (three inverters) and sel, so m falls for one window per input edge and the next set never waits for the
 reset of y, which removes the re-arm limit of attempt 4. A 2 um PMOS restores m when the window closes, and a
 2 um PMOS on a holds m and recharges the tuning capacitors between pulses. The

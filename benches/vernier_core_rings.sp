@@ -1,0 +1,41 @@
+* Vernier core ring periods
+.include netlist/vernier_core.spice
+
+.param vtune={vdd}
+
+* Supply, control voltage and enables
+vdd vdd 0 {vdd}
+vtune vctrl 0 {vtune}
+vclear clr_source 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)
+rclear clr_source clr 100
+ven ring_en 0 {vdd}
+
+* Fine START and fine STOP through 100 ohm with real edges
+vstart start_source 0 pwl(0 0 0.6n 0 0.625n {vdd})
+rstart start_source fstart 100
+vstop stop_source 0 pwl(0 0 0.75n 0 0.775n {vdd})
+rstop stop_source fstop 100
+
+xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd 0 vernier_core
+
+* Tap loads of the lead flags, gates and samplers
+xload_s1 s1 0 cparasitic c=12f
+xload_s2 s2 0 cparasitic c=12f
+xload_s3 s3 0 cparasitic c=12f
+xload_s4 s4 0 cparasitic c=12f
+xload_f1 f1 0 cparasitic c=12f
+xload_f2 f2 0 cparasitic c=12f
+xload_f3 f3 0 cparasitic c=12f
+xload_f4 f4 0 cparasitic c=12f
+
+.save v(s1) v(f1)
+.tran 0.5p 3.4n 0 0.5p
+
+* Rings: one element is a quarter of a lap, laps 2 to 5
+.meas tran f_first when v(f1)={vdd/2} rise=2
+.meas tran f_last when v(f1)={vdd/2} rise=5
+.meas tran t_fast_ps param='(f_last - f_first) / 12 * 1e12'
+.meas tran s_first when v(s1)={vdd/2} rise=2
+.meas tran s_last when v(s1)={vdd/2} rise=5
+.meas tran t_slow_ps param='(s_last - s_first) / 12 * 1e12'
+.end

@@ -6,53 +6,72 @@ from the 1.2 V sg13_lv devices. A START edge and up to two STOP edges give one 1
 elements with an 8-bit lap count gives the coarse code, and a Vernier ring pair, tuned from the same
 delay-locked control voltage as the coarse ring, resolves the 100 to 200 ps residue into 12.5 ps steps.
 
-This is the first transistor-level cut. Every block exists as transistors and the conversion control exists
-as SystemVerilog, but the whole converter does not convert yet (see Status). Of the specification's rows only
-the bias start-up is met.
+This is the second transistor-level cut. Every block exists as transistors and the conversion control exists
+as SystemVerilog, but the whole converter has not been shown converting yet (see Status).
 
 ## Block diagram
 
 ```
- start ─ io_buf ─ ring_ctrl ─┬─ coarse ring (4 x coarse_element, tap_buffer) ─ PH1..PH4 ─┬─ phase samplers (sa_dff) ─ k
-                             └─ gate_open                                               ├─ lap counters X (PH4), Y (PH2)
- stop ── io_buf ─ stop_gate ─ stop_s ─ delay_cell ─┐                                     └─ delay_cell x4
-                                                   ├─ fine_select ─ fine START / fine STOP (strobe 1)
-                                        k ─────────┘        │
-                                         Vernier pair (slow 112.5 ps, fast 100 ps) ─ lead samplers ─ fine_counter
- ref ─── io_buf ─┬─ replica line ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ every ring
+ start ─ io_buf ─ ring_ctrl (START latch) ─ sel ─┬─ start_pulse ─ coarse ring (4 x coarse_element, tap_buffer) ─ PH1..PH4
+                                                 └─ STOP gate open                                                  │
+ stop ── io_buf ─ stop_gate ─ logic_buf ─ sample ─┬─ phase samplers (sa_dff) ─ k, kb ◄─────────────────────────────┤
+                                                  └─ delay_cell ─ stop_d                     PH1..PH4 ─ delay_cell x4 ─ p1..p4
+                                                                   │                                                 │
+                                        fine_select: fine START one-shot ◄─ stop_d      fine STOP one-shot ◄─ p(k+2) ┘
+                                                                   │                          │
+                          Vernier pair: start_pulse ─ slow ring (112.5 ps)   start_pulse ─ fast ring (100 ps)
+                                        lead_flag, lead_gate and sa_dff per stage ─ fine_counter ─ laps, pattern, halt
+ lap counters X (p4) and Y (p2), two-bit Johnson counts, low bits captured on strobe 1 (buffered fine STOP)
+ ref ─── io_buf ─┬─ replica line (start_pulse, 6 elements) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ every ring
                  └─ divide by 4 ─ control clock (625 MHz)
- conversion control (rtl/, co-simulated through d_cosim): c counters, code arithmetic, STOP gate reopen,
+ conversion control (rtl/, co-simulated through d_cosim): c counters, code arithmetic, STOP gate clear,
  fine clear, two hit registers, end of range
 ```
 
+The ring element is a handshake stage. Its mux node m is a NAND of the input, the loop enable and the inverse of
+its own output, the latch on y is reset by the next element's phase, and a PMOS-triode switch connects a tuning
+capacitor to m. The capacitor is precharged from vdd while the element's input is low, so every pass starts alike.
+Every ring and the replica line are started by a short pulse from start_pulse on the element's injection input.
+
+The residue is measured from the sampling instant of the phase samplers. Both one-shots are footed dynamic
+nodes of the same shape: the fine START node fires on the delayed STOP, and the fine STOP node fires on the
+delayed phase that the sampled code k steers into it, once stop_d has opened its foot.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), at the typical corner unless the row says
-otherwise. None of them is signed off.
+Every figure below comes from the schematic (no layout is drawn), at tt unless the row says otherwise, from runs
+made while designing (`signoff sim ... --corner C`). None of them is signed off.
 
 | quantity | figure | run | bound |
 |---|---|---|---|
-| replica line P0 to P4 in steady state at 400 ps, vctrl = vdd | 318 ps | `benches/replica_line.sp` at tt, run by hand with the tt models | 400 ps reachable by tuning |
-| the same, vctrl = 0.3 V and 0.15 V | 372 and 460 ps, still falling after five periods | the same run | |
-| the same, vctrl = 0 | the line loses its pulses after three periods | the same run | |
-| bias start-up at -20 C and 85 C | 5.6 and 7.2 ns (tt), 7.8 and 9.9 ns (ss_hot), 4.4 and 5.7 ns (ff_cold) | `signoff sim signoff/tdc.toml bias_start` | 100 ns |
-| fine select, fine STOP edges per STOP at 21 offsets over a lap, 20 ps apart | 1 at each, R to strobe 1 in 667 to 673 ps | `make review-r2 STEP=20` at tt | exactly 1 |
-| STOP gate and capture | 0 errors | `signoff sim signoff/tdc.toml capture --corner tt` | 0 |
-| fine count n at residues 100, 150, 200 ps | 4, 11, 12 | `counter` at tt, run by hand | 8, 12, 16 within 1 |
-| conversions, DLL lock, fine LSB, power | not measured | blocked by the blocks above | see `signoff/pending` |
-
-Run times of the benches are in `build/signoff/tdc/` after a `signoff run`, one log a run.
+| replica line, P0 to P4, tenth lap, at vctrl 0.30, 0.45, 0.58, 0.75, 0.90 V | 566.8, 476.0, 400.7, 330.4, 311.2 ps, no lost pulse | `replica_laps` | 400 ps mid-range |
+| locked vctrl of the replica line | 0.581 V | lock search of `vernier_lsb` | mid-range of about 0.2 to 0.95 V |
+| first pass against tenth lap of the coarse ring at 0.30, 0.58, 0.90 V | 1.0010, 1.0017, 0.9992 (ff_cold at 0.30 V: 1.0006) | `ring_start` | within 1% |
+| reset delay t_r at ff_cold, 0.30 V | 32 ps | waveform run of the ring | at least 30 ps |
+| fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
+| fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
+| replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
+| OTA phase margin in the loop, -20 and 85 C | 67.9 and 68.9 deg (tt), 71.1 and 73.3 (ss_hot), 64.3 and 65.1 (ff_cold) | `ota_loop` | at least 60 deg |
+| OTA output range, -20 and 85 C | 0.20 to 0.98 and 0.26 to 0.95 V (tt), 0.18 to 0.89 and 0.23 to 0.85 V (ss_hot) | `ota_loop` | 0.30 V to vdd - 0.30 V |
+| bias start-up at -20 and 85 C | 5.05 and 6.48 ns | `bias_start` | 100 ns |
+| detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
+| pump UP against DOWN charge | -0.17% | `pump` | within 0.5% |
+| sampler clock to q, 30 ps separation, rising and falling d | 87 and 168 ps (tt), 149 and 268 ps (ss_hot), 60 and 116 ps (ff_cold) | `sampler` | 60 ps at ss_hot |
+| one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
+| TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
+| fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
+| one fine STOP edge and counted phase to strobe 1, one STOP position | 1 edge, 197 ps | `select_sweep` | exactly 1, inside the counters' window |
+| whole conversion, DLL lock, power | not measured | see Status | see `signoff/pending` |
 
 ## Status
 
-The coarse element now repeats at the 400 ps lap, because its set is a window from the input edge and no
-longer waits for its own reset. At tt the replica line reaches a steady 400 ps only near the long end of the
-vctrl range (about 0.15 to 0.3 V), where the tuning is steep, and it loses its pulses below about 0.1 V.
-The DLL's detector and pump do not lock the loop yet, the strong-arm lead sampler resolves too slowly for the
-fine count, and the path from a ring phase to the capture clocks is about 670 ps against a window of about
-300 ps. The notes in `doc/failures/` record each attempt with its figures and cause, and
-`doc/review_results.rst` what the review targets gave. `signoff/pending` lists every row and part that is not
-met or not built, with its figure or reason, and CI prints it.
+The ring element now repeats at a steady 400 ps lap across the OTA's range at tt, starts every pass alike and
+locks mid-range, and the Vernier pair gives a 12.4 to 12.6 ps LSB at tt. The reach at ss_hot and ff_cold is not
+met. The strong-arm sampler and the fine counter do not meet their budgets yet, so the fine count near a stage-4
+boundary is wrong (see `doc/failures/`), and the detector's reset is twice its budget. A whole-circuit run at tt
+takes far longer than its budget (about four minutes of CPU per simulated nanosecond for the core without the
+DLL), so every conversion bench and the closed DLL are stopped at their time limit in CI. `signoff/pending`
+lists every row and part that is not met or not built, with its figure or reason, and CI prints it.
 
 ## Ports
 
@@ -62,17 +81,25 @@ met or not built, with its figure or reason, and CI prints it.
 | en | in | bias, DLL, OTA and control clock on |
 | rst_n | in | asynchronous reset of the logic and the latches |
 | ref_clk | in | 2.5 GHz DLL reference |
-| start | in | rising edge starts a range; ignored while a range runs |
-| stop | in | rising edge is a hit; ignored before START, in the dead time, after two hits and after the range |
+| start | in | rising edge starts a range |
+| stop | in | rising edge is a hit |
 | code0[12:0], code1[12:0] | out | first and second hit, 12.5 ps LSB |
 | valid0, valid1 | out | the hit's code is ready |
-| error0, error1 | out | the hit's phase pattern was 0000 after the first lap, 1111, or not decodable |
+| error0, error1 | out | the hit's phase pattern was 0000 after the first lap, 1111, or not decodable, or its fine count did not finish |
 | busy | out | a range is running |
 
-A STOP before START or outside the range finds the STOP gate closed and changes nothing. A second START while
-a range runs finds the START latch set and changes nothing. A STOP in the dead time finds the acceptance
-flip-flop set and changes nothing, so the stored codes are kept. A hit whose full code is past 8191 is dropped
-and the range ends. The results stay until the next START.
+Bad inputs have these defined results, and none of them changes a stored code:
+
+| input | result |
+|---|---|
+| STOP before START, or after the range | the STOP gate is shut (the START latch is not set), so the STOP changes nothing |
+| a second START while a range runs | the START latch is already set, so the START changes nothing |
+| a STOP in the dead time, or a third STOP | the accepted STOP is still held in the gate until the logic has stored the hit, so the STOP gives no new edge |
+| a START still high when the latch is re-armed | ignored: the latch sets only on a rising edge that follows its re-arming |
+| a hit whose full code is past 8191 | dropped, and the range ends |
+| rst_n low during a range | the latches, the gate and the logic clear, and the stored codes are cleared |
+
+The results stay until the next START.
 
 ## Building and testing
 
@@ -82,8 +109,7 @@ last line is SIGNOFF PASS is signed off.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every cell from its xschem schematic into `build/cells/` and builds the control logic for d_cosim |
-| `make schematics` | rewrites the generated schematics from their device tables in `cells/generate/` |
+| `make` | netlists every cell from its xschem schematic into `build/cells/`, builds the Vernier core's netlist and the control logic for d_cosim |
 | `make test` | the test command: build, unit tests of the measurement code, `signoff run` on every configuration in `signoff/` |
 | `make convert` | runs `conv_4p05` at tt, prints the code against the interval and plots `doc/conversion_4p05.png` |
 | `make review` | the review targets at tt (`review-r2`, `review-r6`, `review-r8`), results in `doc/review/` |
@@ -91,14 +117,34 @@ last line is SIGNOFF PASS is signed off.
 
 `.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
 
+## Run times
+
+Measured on this machine, one thread per ngspice run, at tt.
+
+| run | time |
+|---|---|
+| `replica_line` | about 35 s |
+| `replica_laps` | about 95 s |
+| `ring_start` | about 80 s |
+| `vernier_rings` | about 93 s |
+| `vernier_lsb`, `vernier_core_lsb` (lock search of five runs and the rings) | about 4.5 min |
+| `sampler` | about 2 min |
+| `counter`, one residue | 60 to 85 s |
+| `lead_sweep`, 37 residues two at a time | about 18 min |
+| `pump` | 5 to 6 min |
+| `ota_loop` | 2.5 to 5 min per temperature |
+| `bias_start` | 7.4 min for both temperatures |
+| `dll_lock` | over 40 min, stopped before the loop settled |
+| whole core without the DLL, 11 ns | over 40 min, stopped |
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells and symbols, and their generators in `cells/generate/` |
-| `netlist/` | hand-written SPICE above the cells (rings, DLL, capture, fine stage, core) |
+| `cells/` | xschem leaf cells and symbols, drawn by hand |
+| `netlist/` | hand-written SPICE above the cells (rings, DLL, capture, Vernier core, fine stage, core) |
 | `rtl/` | conversion control in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, the Python benches and their measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code |
-| `doc/` | design review table, failure notes |
+| `doc/` | design review table, review results, failure notes |
