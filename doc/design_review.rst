@@ -29,16 +29,18 @@ run that covers each finding now, or says why none does yet. What the review tar
      - A level gate in fine select passed the tail of the previous reference pulse and fired the fine STOP 240 ps
        early, then passed the same phase every lap.
      - Serious
-     - A one-shot flip-flop clocked by the steered phase with D = settled, and an identical one in the STOP path,
-       held until the fine stage is cleared.
-     - ``make review-r2``: STOP swept over one lap, one fine STOP edge at R + D. The 1 ps steps around each
-       ring edge and the other corners are not run yet.
+     - A one-shot in each path, held until the gate is reopened. Each is a footed dynamic node with a keeper: the
+       fine STOP foot opens at stop_d, after the samplers have settled, and the first steered phase edge after it
+       fires the node. It is level-sensitive once its foot is open, which is safe while the previous pulse of the
+       steered phase has ended by then (residue below 400 ps less the pulse width).
+     - ``make review-r2``: STOP swept over one lap. Only one point at tt was run for this cut (one edge).
    * - R3
      - An untracked pulse width broke the lead reading (a lap lost at ff_cold, a false lead at ss_hot).
      - Serious
-     - Pulses reset from elements downstream, so the widths track the DLL, and the count freezes at the first
-       stage-4 no-lead.
-     - Not covered yet: the residue sweep needs a deck of the whole fine stage, which was not simulated yet.
+     - The pulse is one element plus the reset delay in every ring, so its width tracks the DLL, each stage holds
+       its lead in a lead flag, and the count freezes at the first stage-4 no-lead.
+     - ``lead_sweep`` with bench sources in place of the rings at tt: n about 3 codes high, one jump of 4.
+       The sweep with the real rings and the other corners are not built.
    * - R4
      - The fine LSB was not T_coarse / 8, because Vernier nodes carried other loads than coarse nodes and a
        capacitor-only trim did not scale the device capacitance.
@@ -66,7 +68,8 @@ run that covers each finding now, or says why none does yet. What the review tar
    * - R8
      - A STOP in the dead time re-sampled the pending hit's phase code.
      - Serious
-     - The STOP gate sits before the samplers' clock and k is captured on strobe 1.
+     - The STOP gate sits before the samplers' clock and holds the accepted STOP until the logic has stored the
+       hit, so the samplers keep k.
      - ``make review-r8``: STOPs at 1.7 and 2.3 ns, code0 equal to the single-STOP code.
    * - R9
      - The detector's enable could pair the wrong edges and sit at the preset.
@@ -168,28 +171,28 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Strobe 1 came later than R + D by the mux and the one-shot, so at ss the lap bits of X or Y could be
        captured after they changed.
      - Serious
-     - Both limits of D apply to the whole delay from R to the capture clocks (tap buffer, delay cell, mux,
-       one-shot, strobe buffer), and the delay cell is shortened to suit.
-     - ``make review-r2`` prints the delay from R to strobe 1. Still open: it is about 670 ps at tt.
+     - The counters count the phases after the delay cells, so only the one-shot and the strobe buffer lie
+       between the counted edge and the capture clocks.
+     - ``make review-r2`` prints the delay from the counted phase to strobe 1: 197 ps at one point at tt.
    * - C3
      - The fine-select mux could switch onto a phase that was still high and clock the one-shot early.
      - Serious
-     - Settled rises only after the mux's selection edge plus hold for the slowest sampler decision, and before
-       R + D minus setup.
+     - The fine STOP one-shot's foot opens at stop_d, which follows the samplers' clock by the delay cell, so the
+       selection has settled before any steered edge can fire it.
      - ``make review-r2`` with STOP swept over one lap.
    * - C4
      - In a four-element Vernier ring the element three downstream is the element's own input, so a level reset
        blocked the next set.
      - Serious
-     - Every ring element is reset from two elements downstream by a self-ending reset pulse. The slow pulse is
-       225 ps plus the reset delay, which still covers the largest lead at a sampler (217.5 ps).
-     - The replica line runs of ``benches/replica_line.sp``. The residue sweep is not built yet.
+     - Superseded by R12 and R13: every element is reset by the next one's phase, and the leads are held in lead
+       flags.
+     - As R12 and R13.
    * - C5
      - The fine START flip-flop read the gate after the accepted STOP had closed it, and closing the gate later
        let a second echo change k.
      - Serious
-     - Acceptance is decided once, in a flip-flop clocked by the undelayed STOP with the gate as D. Its output
-       clocks the samplers and, delayed by D, starts the fine stage.
+     - Acceptance is one evaluation on the undelayed STOP with the gate's open level as data. Its output clocks
+       the samplers and, delayed by D, starts the fine stage.
      - The conversion benches and ``make review-r8``.
    * - C6
      - Ring elements had no clear, so phases left high at power-up or after a stop blocked the next START.

@@ -51,9 +51,9 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
 | fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
-| OTA phase margin in the loop, -20 and 85 C | 67.9 and 68.9 deg (tt), 71.1 and 73.3 (ss_hot), 64.3 and 65.1 (ff_cold) | `ota_loop` | at least 60 deg |
+| OTA phase margin in the loop, -20 and 85 C | 67.9 and 68.9 deg (tt), 71.1 and 73.3 (ss_hot), 59.9 and 61.8 (ff_cold); where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at vdd/2 | `ota_loop` | at least 60 deg |
 | OTA output range, -20 and 85 C | 0.20 to 0.98 and 0.26 to 0.95 V (tt), 0.18 to 0.89 and 0.23 to 0.85 V (ss_hot) | `ota_loop` | 0.30 V to vdd - 0.30 V |
-| bias start-up at -20 and 85 C | 5.05 and 6.48 ns | `bias_start` | 100 ns |
+| bias start-up at -20 and 85 C | 5.05 and 6.48 ns (tt), 6.98 and 8.82 ns (ss_hot) | `bias_start` | 100 ns |
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
 | pump UP against DOWN charge | -0.17% | `pump` | within 0.5% |
 | sampler clock to q, 30 ps separation, rising and falling d | 87 and 168 ps (tt), 149 and 268 ps (ss_hot), 60 and 116 ps (ff_cold) | `sampler` | 60 ps at ss_hot |
@@ -134,6 +134,7 @@ Measured on this machine, one thread per ngspice run, at tt.
 | `pump` | 5 to 6 min |
 | `ota_loop` | 2.5 to 5 min per temperature |
 | `bias_start` | 7.4 min for both temperatures |
+| `vernier_dnl`, one mismatch sample with its lock search | about 5 min |
 | `dll_lock` | over 40 min, stopped before the loop settled |
 | whole core without the DLL, 11 ns | over 40 min, stopped |
 
