@@ -135,8 +135,14 @@ Measured on this machine, one thread per ngspice run, at tt.
 | `ota_loop` | 2.5 to 5 min per temperature |
 | `bias_start` | 7.4 min for both temperatures |
 | `vernier_dnl`, one mismatch sample with its lock search | about 5 min |
-| `dll_lock` | over 40 min, stopped before the loop settled |
+| `dll_lock` at tt | over 60 min, stopped at its limit; the closed loop had simulated about 30 ns by then, and vctrl had fallen from its 1.2 V preset to about 0.54 V, near the lock point, at 29.6 ns |
 | whole core without the DLL, 11 ns | over 40 min, stopped |
+| whole core without the DLL, first 0.4 ns | 30 s: 868 time points, about 3 Newton iterations each, 28 ms a point, nearly all of it device load |
+| conversion benches at tt | over their 30 min limit, stopped |
+
+The last `.ci/run` on a clean clone took 64 minutes of wall time (90 CPU minutes) on 8 cores, and ended with
+SIGNOFF OPEN for both configurations. Its longest runs were `dll_lock` at tt and the four conversion benches at
+tt, each stopped at its limit.
 
 ## Layout of the repository
 
