@@ -33,7 +33,8 @@ run that covers each finding now, or says why none does yet. What the review tar
        fine STOP foot opens at stop_d, after the samplers have settled, and the first steered phase edge after it
        fires the node. It is level-sensitive once its foot is open, which is safe while the previous pulse of the
        steered phase has ended by then (residue below 400 ps less the pulse width).
-     - ``make review-r2``: STOP swept over one lap. Only one point at tt was run for this cut (one edge).
+     - ``make review-r2``: STOP swept over one lap in 20 ps steps at tt, one fine STOP edge at each of 21 points.
+       The 5 ps and 1 ps steps and the other corners are not run.
    * - R3
      - An untracked pulse width broke the lead reading (a lap lost at ff_cold, a false lead at ss_hot).
      - Serious
@@ -142,7 +143,7 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - The lap counters count the phases after the delay cells, so strobe 1 follows the counted edge by the
        one-shot and its buffer alone.
-     - ``make review-r2`` prints the delay from the counted phase to strobe 1.
+     - ``make review-r2`` prints the delay from the counted phase to strobe 1: 200 to 225 ps at tt.
    * - R21
      - The fine START flip-flop read a gate that its own STOP had closed.
      - Serious
@@ -173,7 +174,7 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - The counters count the phases after the delay cells, so only the one-shot and the strobe buffer lie
        between the counted edge and the capture clocks.
-     - ``make review-r2`` prints the delay from the counted phase to strobe 1: 197 ps at one point at tt.
+     - ``make review-r2`` prints the delay from the counted phase to strobe 1: 200 to 225 ps at tt.
    * - C3
      - The fine-select mux could switch onto a phase that was still high and clock the one-shot early.
      - Serious

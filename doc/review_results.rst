@@ -14,9 +14,12 @@ from the schematic.
      - Result
    * - ``review-r2``
      - R2, R20, C3: one fine STOP edge for every STOP position, and the delay from the counted phase to strobe 1
-     - Not run as a sweep for this cut. One point of the select bench at tt (STOP 150 ps after PH2 of the bench's
-       ring) gave one fine STOP edge, and 197 ps from the delayed reference phase to strobe 1. The bench drives the
-       phases from its own sources, not from the coarse ring.
+     - Run with 20 ps steps over one lap (``make review-r2 STEP=20``), output in
+       ``doc/review/r2_tt_step20ps.txt``: exactly one fine STOP edge at each of the 21 points, 200 to 225 ps from
+       the counted (delayed) phase to strobe 1, and 237 to 263 ps from the reference tap to the fine STOP edge. That
+       last delay depends on the steered branch by up to 26 ps (about 2 LSB), which the fine START path does not
+       follow, so it is an error of the code and not a fixed offset. The 5 ps and 1 ps steps and the other corners
+       were not run. The bench drives the phases from its own sources, not from the coarse ring.
    * - ``review-r6``
      - R6: detector reset width and charge per cycle
      - Run while designing, not through the target: reset 118 ps at tt and 183 ps at ss_hot against 55 ps at ss,

@@ -60,7 +60,7 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
 | TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
-| one fine STOP edge and counted phase to strobe 1, one STOP position | 1 edge, 197 ps | `select_sweep` | exactly 1, inside the counters' window |
+| fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | 1 at each of 21 points, 200 to 225 ps; reference tap to fine STOP 237 to 263 ps, depending on the steered branch | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
 | whole conversion, DLL lock, power | not measured | see Status | see `signoff/pending` |
 
 ## Status
