@@ -47,7 +47,7 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | replica line, P0 to P4, tenth lap, at vctrl 0.30, 0.45, 0.58, 0.75, 0.90 V | 566.8, 476.0, 400.7, 330.4, 311.2 ps, no lost pulse | `replica_laps` | 400 ps mid-range |
 | locked vctrl of the replica line | 0.581 V | lock search of `vernier_lsb` | mid-range of about 0.2 to 0.95 V |
 | first pass against tenth lap of the coarse ring at 0.30, 0.58, 0.90 V | 1.0010, 1.0017, 0.9992 (ff_cold at 0.30 V: 1.0006) | `ring_start` | within 1% |
-| reset delay t_r at ff_cold, 0.30 V | 32 ps | waveform run of the ring | at least 30 ps |
+| reset delay t_r at ff_cold, 0.30 V | 32 ps | a waveform run of the coarse ring made while sizing, not kept as a bench | at least 30 ps |
 | fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
 | fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
@@ -69,8 +69,8 @@ The ring element now repeats at a steady 400 ps lap across the OTA's range at tt
 locks mid-range, and the Vernier pair gives a 12.4 to 12.6 ps LSB at tt. The reach at ss_hot and ff_cold is not
 met. The strong-arm sampler and the fine counter do not meet their budgets yet, so the fine count near a stage-4
 boundary is wrong (see `doc/failures/`), and the detector's reset is twice its budget. A whole-circuit run at tt
-takes far longer than its budget (about four minutes of CPU per simulated nanosecond for the core without the
-DLL), so every conversion bench and the closed DLL are stopped at their time limit in CI. `signoff/pending`
+takes far longer than its budget (the core without the DLL did not finish 11 ns in 40 minutes), so every
+conversion bench and the closed DLL are stopped at their time limit in CI. `signoff/pending`
 lists every row and part that is not met or not built, with its figure or reason, and CI prints it.
 
 ## Ports
