@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tdcbench import codes, edges, lock, sim  # noqa: E402
 
 START = 2.5e-9
-SETTLE = 10e-9
+# The run stops once the last code is valid; this is only its upper bound
+SETTLE = 12e-9
 
 
 def code_offset():
@@ -22,13 +23,17 @@ def code_offset():
     return int(found[1])
 
 
-def bias_ic(corner):
-    """Initial conditions of the DLL's bias and virtual ground, from a run of the bias alone."""
-    names = ("vbn", "vbp", "vbcn", "vbcp", "vref")
-    log = sim.run(corner, "bias_point", sim.deck_body("benches/bias_point.sp"))
-    volts = dict(zip(names, sim.values(log, *(f"bias_{name}" for name in names))))
-    points = [f"v(xcore.xdll.{name})={value:.5f}" for name, value in volts.items()]
-    points.append(f"v(xcore.xdll.vg)={volts['vref']:.5f}")
+def loop_ic(corner, vlock):
+    """Initial conditions of the DLL's bias, pump and integrator, from a run of those blocks alone with the
+    integrator's output held at the locked vctrl and its virtual ground at vref. With these held, the operating
+    point of the whole core converges, and the loop starts at its lock."""
+    deck = Path(sim.ROOT, "benches/loop_point.sp").read_text()
+    names = re.findall(r"(?m)^\.meas tran (\w+) ", deck)
+    log = sim.run(corner, "loop_point", sim.deck_body("benches/loop_point.sp", {"vlock": f"{vlock:.6f}"}))
+    volts = dict(zip(names, sim.values(log, *names)))
+    # The integrator's capacitor (and its inner node) at vctrl against the virtual ground at vref
+    points = [f"v(vctrl)={vlock:.6f}", f"v(xcore.xdll.xcf.1)={vlock:.6f}", f"v(xcore.xdll.vg)={volts['vref']:.5f}"]
+    points += [f"v(xcore.xdll.{name.replace('__', '.')})={value:.5f}" for name, value in volts.items()]
     return " ".join(points)
 
 
@@ -59,15 +64,17 @@ def main():
     vvp = sim.ROOT / "build" / "ctl.vvp"
     if not vvp.exists():
         raise SystemExit(f"{vvp} is missing: run make first")
-    body = sim.deck_body("benches/conv.sp", {"tflop": f"{corner.flop_delay:.4g}", "vlock": f"{vlock:.6f}",
+    body = sim.deck_body("benches/conv.sp", {"tflop": f"{corner.flop_delay:.4g}",
                                               "tstart": f"{START:.4g}", "tstop": f"{stops[-1] + SETTLE:.4g}"})
     # ngspice lowers the case of sim_args, so the logic is linked into the run folder
     link = corner.folder / "ctl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     body = body.replace("@stop_wave@", stop_wave(stops, corner.vdd)).replace("@vvp@", "./ctl.vvp")
-    body = body.replace("@bias_ic@", bias_ic(corner))
-    sim.run(corner, "conversion", body)
+    body = body.replace("@loop_ic@", loop_ic(corner, vlock))
+    body = body.replace("@last_valid@", f"probe_valid{len(stops) - 1}").replace("@half_vdd@", f"{corner.vdd / 2:.4g}")
+    # The bench's own time limit in signoff/tdc.toml governs; this one only catches a run that hangs
+    sim.run(corner, "conversion", body, minutes=150)
 
     # Intervals at the pins, codes from the logic
     time, (start, stop, current, _) = sim.read_wrdata(corner.folder / "pins.txt", 4)
@@ -83,9 +90,12 @@ def main():
     time, phases = sim.read_wrdata(corner.folder / "phases.txt", 4)
     phase_edges = [edges.crossings(time, phase, half, "rise") for phase in phases]
     time, (accepted, fine_start, fine_stop) = sim.read_wrdata(corner.folder / "oneshots.txt", 3)
-    accepted_edges = edges.crossings(time, accepted, half, "rise")
-    start_edges = edges.crossings(time, fine_start, half, "rise")
-    stop_one_shots = edges.crossings(time, fine_stop, half, "rise")
+    # Only edges after START count: the run starts every node at zero, and the one-shots may
+    # glitch while the supply settles
+    accepted_edges, start_edges, stop_one_shots = (edges.crossings(time, wave, half, "rise")
+                                                   for wave in (accepted, fine_start, fine_stop))
+    accepted_edges, start_edges, stop_one_shots = (found[found > t_start] for found in
+                                                   (accepted_edges, start_edges, stop_one_shots))
     offset = code_offset()
 
     coarse = 0

@@ -7,7 +7,6 @@
 .include netlist/tdc_core.spice
 
 .param tflop=0.29n
-.param vlock=0.5
 .param tstart=4n
 .param tstop=20n
 
@@ -39,24 +38,28 @@ actl [d_clk d_rst_n d_run d_hit d_halt d_strobe1 d_strobe2 d_xb1 d_yb1 d_xb0c d_
 + code1_12 code1_11 code1_10 code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
 + valid0 valid1 error0 error1 busy] control
 aout [d_ring_rn d_stop_clr d_fine_clr d_count_rn] [ring_rn_l stop_clr_l fine_clr_l count_rn_l] from_logic
+* The bench's own probe of the valid flags, so that the run ends once the last code is valid
+aprobe [valid0 valid1] [probe_valid0 probe_valid1] from_logic
 
 * Bridges carry the kit's flop delay at the corner
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={tflop} fall_delay={tflop})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .model control d_cosim(simulation="ivlng" sim_args=["@vvp@"] delay=1e-12)
 
-* Start the loop at its locked control voltage, with the bias and the integrator's virtual ground
-* where a run of the bias alone left them. The operating point of the whole core does not converge,
-* so every other node starts at zero while the logic holds its reset.
-.ic v(vctrl)={vlock} @bias_ic@
+* Start the loop at its locked control voltage, with every node of the bias, the pump, the integrator and
+* the preset (capacitors' inner nodes too) where a run of those blocks alone at that vctrl left them. These
+* are held while ngspice finds the operating point of everything else: gmin and source stepping fail on the
+* whole core and its transient operating point converges, so the logic and the rings start settled.
+.ic @loop_ic@
 
 .save v(start) v(stop) i(vdd) v(vctrl) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
-.save v(xcore.sample) v(xcore.xfine.fstart) v(xcore.xfine.fstop)
+.save v(xcore.sample) v(xcore.xfine.fstart) v(xcore.xfine.fstop) v(probe_valid0) v(probe_valid1)
 .save v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4)
 .save v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
-.tran 0.5p {tstop} 0 0.5p uic
+.tran 0.5p {tstop} 0 0.5p
 
 .control
+stop when v(@last_valid@) > @half_vdd@
 run
 wrdata pins.txt v(start) v(stop) i(vdd) v(vctrl)
 wrdata phases.txt v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)

@@ -69,6 +69,8 @@ while time[length(time)-1] < tstop_c - 1e-12
   end
   wrdata dll_taps.txt v(pref) v(pfb) v(vctrl)
   let tcheck = tend + 5e-9
+  * A stop condition stays set once met, so the old one must go, or the run pauses at every point
+  delete all
   stop when time > $&tcheck
   resume
 end

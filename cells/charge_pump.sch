@@ -13,12 +13,12 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=sn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {sink, four units} 60 -60 0 0 0.2 0.2 {}
+T {sink, two units: with the integrator's gm this keeps the loop well below the gm / Cf zero} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=out}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=up}
@@ -31,13 +31,13 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=upb}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
 T {steers into the dump node} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
 T {fixed half of the source} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vpc}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=vdd}
@@ -60,14 +60,14 @@ C {lab_pin.sym} 420 270 0 0 {name=l29 lab=rn}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 420 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vss}
-T {replica sink, a quarter} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN12 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, half the sink} 460 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l33 lab=r}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 330 0 0 {name=l35 lab=rn}
 C {lab_pin.sym} 820 300 0 0 {name=l36 lab=vss}
 T {replica of the closed switch} 860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l37 lab=r}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=rp}

@@ -47,26 +47,26 @@ C {lab_pin.sym} 420 270 0 0 {name=l17 lab=f1}
 C {lab_pin.sym} 380 300 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 420 330 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 420 300 0 0 {name=l20 lab=vss}
-T {weak inversion, 10 uA} 450 350 0 0 0.2 0.2 {}
+T {weak inversion, 20 uA} 450 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN3 l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l21 lab=f2}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 820 330 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 820 300 0 0 {name=l24 lab=vss}
-T {weak inversion, 10 uA} 850 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN1 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion, 20 uA} 850 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN1 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 580 600 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 620 630 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l28 lab=vss}
-T {tail, two bias units, 20 uA, sets the loop bandwidth} 650 650 0 0 0.2 0.2 {}
+T {tail, four bias units, 40 uA: gm / Cf, the zero through Cf, well above the DLL loop bandwidth} 650 650 0 0 0.2 0.2 {}
 T {Folding and output} 1200 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP1 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP1 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 1220 -270 0 0 {name=l31 lab=f1}
 C {lab_pin.sym} 1220 -300 0 0 {name=l32 lab=vdd}
-T {folding source, 30 uA} 1250 -350 0 0 0.2 0.2 {}
+T {folding source, 40 uA} 1250 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=f1}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=vbcp}
@@ -85,12 +85,12 @@ C {lab_pin.sym} 1180 600 0 0 {name=l42 lab=o1}
 C {lab_pin.sym} 1220 630 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l44 lab=vss}
 T {wide-swing mirror, 20 uA} 1250 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MP2 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MP2 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1580 -300 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1620 -270 0 0 {name=l47 lab=f2}
 C {lab_pin.sym} 1620 -300 0 0 {name=l48 lab=vdd}
-T {folding source, 30 uA} 1650 -350 0 0 0.2 0.2 {}
+T {folding source, 40 uA} 1650 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP4 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l49 lab=f2}
 C {lab_pin.sym} 1580 0 0 0 {name=l50 lab=vbcp}

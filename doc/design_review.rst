@@ -125,13 +125,16 @@ run that covers each finding now, or says why none does yet. What the review tar
      - CI could not finish with the first cut's device count.
      - Serious
      - Element budgets (16 MOSFETs in the coarse element against 45 before) and short lock searches.
-     - The run times in the README. A whole-circuit run still takes far longer than its budget.
+     - The run times in the README. A whole-circuit run at tt takes about 41 to 46 ms a 0.5 ps time point with
+       1046 MOSFETs (about 26 minutes for conv_4p05); the runs that had never finished were hung in ngspice's
+       Icarus shim, not slow.
    * - R18
      - A held start level fired the first element of a ring twice, which at ff_cold could lock the loop on a
        200 ps line.
      - Serious
      - Every ring and the replica line are started through b by one start_pulse design.
-     - ``dll_lock`` prints ``p0_pulses_per_period``. The closed loop has not finished a run yet.
+     - ``dll_lock`` prints ``p0_pulses_per_period``: 1 at tt (run while designing). ff_cold has no lock point
+       inside the OTA's range yet.
    * - R19
      - The phase overlap was narrower than the spread of the samplers' sampling instants.
      - Serious

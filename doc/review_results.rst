@@ -23,11 +23,12 @@ from the schematic.
    * - ``review-r6``
      - R6: detector reset width and charge per cycle
      - Run while designing, not through the target: reset 118 ps at tt and 183 ps at ss_hot against 55 ps at ss,
-       UP against DOWN charge -0.17% at tt. At ss_hot the bench's pulses overran its half-period split, so the
+       UP against DOWN charge -0.17% at tt with four pump units, and -1.47% at tt with the two units that steady
+       the loop. At ss_hot the bench's pulses overran its half-period split, so the
        charge figures there are not valid.
    * - ``review-r8``
      - R8: STOPs at 1.7 and 2.3 ns, code0 equal to the single-STOP code
-     - Not run. The whole circuit has not converted yet.
+     - Not run. The whole circuit now runs a conversion to its valid code, but the code is not yet right.
    * - none yet
      - R3, R5, R7, R9, R19, R22, C6
      - Not built. Each stands in ``signoff/pending`` with its reason. The residue sweep of R3 was run with bench

@@ -4,7 +4,10 @@ module tdc_ctl_cosim #(
   parameter int N_OFFSET = 8
 ) (
   input  logic [0:22] din,
-  output logic [0:34] dout
+  // Two output words: ngspice's Icarus shim masks a port's bits in a 32-bit word and spins
+  // forever on a wider one, so no port is wider than 32 bits
+  output logic [0:16] dout_a,
+  output logic [0:17] dout_b
 );
 
   tdc_ctl #(.N_OFFSET(N_OFFSET)) control (
@@ -13,10 +16,10 @@ module tdc_ctl_cosim #(
     .x_low({din[10], din[9]}), .y_low({din[12], din[11]}),
     .phase({din[16], din[15], din[14], din[13]}),
     .laps({din[19], din[18], din[17]}), .pattern({din[22], din[21], din[20]}),
-    .ring_rn(dout[0]), .stop_clr(dout[1]), .fine_clr(dout[2]), .count_rn(dout[3]),
-    .code0(dout[4:16]),
-    .code1(dout[17:29]),
-    .valid0(dout[30]), .valid1(dout[31]), .error0(dout[32]), .error1(dout[33]), .busy(dout[34])
+    .ring_rn(dout_a[0]), .stop_clr(dout_a[1]), .fine_clr(dout_a[2]), .count_rn(dout_a[3]),
+    .code0(dout_a[4:16]),
+    .code1(dout_b[0:12]),
+    .valid0(dout_b[13]), .valid1(dout_b[14]), .error0(dout_b[15]), .error1(dout_b[16]), .busy(dout_b[17])
   );
 
 endmodule

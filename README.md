@@ -7,7 +7,8 @@ elements with an 8-bit lap count gives the coarse code, and a Vernier ring pair,
 delay-locked control voltage as the coarse ring, resolves the 100 to 200 ps residue into 12.5 ps steps.
 
 This is the second transistor-level cut. Every block exists as transistors and the conversion control exists
-as SystemVerilog, but the whole converter has not been shown converting yet (see Status).
+as SystemVerilog. The whole circuit now runs a conversion to a valid code at tt, but the code is not yet right
+(see Status).
 
 ## Block diagram
 
@@ -51,27 +52,37 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
 | fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
-| OTA phase margin in the loop, -20 and 85 C | 67.9 and 68.9 deg (tt), 71.1 and 73.3 (ss_hot), 59.9 and 61.8 (ff_cold); where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at vdd/2 | `ota_loop` | at least 60 deg |
-| OTA output range, -20 and 85 C | 0.20 to 0.98 and 0.26 to 0.95 V (tt), 0.18 to 0.89 and 0.23 to 0.85 V (ss_hot) | `ota_loop` | 0.30 V to vdd - 0.30 V |
+| OTA phase margin in the loop, -20 and 85 C | 60.8 and 60.4 deg (tt), with the input pair at 20 uA a side; before that change 71.1 and 73.3 (ss_hot), 59.9 and 61.8 (ff_cold), where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at vdd/2 | `ota_loop` | at least 60 deg |
+| OTA output range, -20 and 85 C | 0.19 to 0.95 and 0.25 to 0.93 V (tt); before the input pair change 0.18 to 0.89 and 0.23 to 0.85 V (ss_hot) | `ota_loop` | 0.30 V to vdd - 0.30 V |
 | bias start-up at -20 and 85 C | 5.05 and 6.48 ns (tt), 6.98 and 8.82 ns (ss_hot) | `bias_start` | 100 ns |
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
-| pump UP against DOWN charge | -0.17% | `pump` | within 0.5% |
+| pump UP against DOWN charge | -1.47% at tt, with two pump units (-0.17% with four) | `pump` | within 0.5% |
+| closed DLL from the shortest delay | one overshoot (486 ps at 22 ns), then 403.8 ps from about 50 ns (period error 3.76 ps), vctrl 0.574 V, one P0 pulse per period; run before the pump's replica switches were halved | `dll_lock` | lock within 300 ns, 2 ps |
 | sampler clock to q, 30 ps separation, rising and falling d | 87 and 168 ps (tt), 149 and 268 ps (ss_hot), 60 and 116 ps (ff_cold) | `sampler` | 60 ps at ss_hot |
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
 | TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
 | fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | 1 at each of 21 points, 200 to 225 ps; reference tap to fine STOP 237 to 263 ps, depending on the steered branch | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
-| whole conversion, DLL lock, power | not measured | see Status | see `signoff/pending` |
+| whole conversion, conv_4p05 | code 298 against 324 (T / 12.5 ps), no coarse-code error, valid at 15.4 ns; vctrl wandered from 0.51 to 0.89 V, lap 430 to 400 ps; run with the DLL before its retuning, and its data files read by hand because the bench stopped on a missing probe vector at the end | `conv_4p05` | 3.944 LSB |
+| mean supply power, START to the valid code of that run | 6.7 mW (computed by hand from that run's supply current) | `conv_4p05` | 12 mW (row on `conv_12p9`) |
 
 ## Status
 
 The ring element now repeats at a steady 400 ps lap across the OTA's range at tt, starts every pass alike and
 locks mid-range, and the Vernier pair gives a 12.4 to 12.6 ps LSB at tt. The reach at ss_hot and ff_cold is not
 met. The strong-arm sampler and the fine counter do not meet their budgets yet, so the fine count near a stage-4
-boundary is wrong (see `doc/failures/`), and the detector's reset is twice its budget. A whole-circuit run at tt
-takes far longer than its budget (the core without the DLL did not finish 11 ns in 40 minutes), so every
-conversion bench and the closed DLL are stopped at their time limit in CI. `signoff/pending`
-lists every row and part that is not met or not built, with its figure or reason, and CI prints it.
+boundary is wrong (see `doc/failures/`), and the detector's reset is twice its budget.
+
+The whole-circuit runs had never finished because ngspice's Icarus shim spins forever on a co-simulated port
+wider than 32 bits; with the logic's outputs split into two ports, a whole-circuit run at tt takes about 41 to
+46 ms a 0.5 ps time point (about 26 minutes for conv_4p05), and each conversion bench now ends once its last
+code is valid. The closed DLL's deck had paused at every time point after its first lock check; it now runs
+101 ns in about 18 to 28 minutes. The loop rang and slewed because the pump's charge reached vctrl through the
+integrator's capacitor faster than the OTA could answer; with half the pump current and twice the OTA's input
+current it locks from the shortest delay, but about 4 ps long, and the start of a whole-circuit run from the
+lock point still takes one unmatched reference edge. The coarse count of the first complete conversion named
+the right ring edge, but the code is not right yet. `signoff/pending` lists every row and part that is not met
+or not built, with its figure or reason, and CI prints it.
 
 ## Ports
 
@@ -135,14 +146,15 @@ Measured on this machine, one thread per ngspice run, at tt.
 | `ota_loop` | 2.5 to 5 min per temperature |
 | `bias_start` | 7.4 min for both temperatures |
 | `vernier_dnl`, one mismatch sample with its lock search | about 5 min |
-| `dll_lock` at tt | over 60 min, stopped at its limit; the closed loop had simulated about 30 ns by then, and vctrl had fallen from its 1.2 V preset to about 0.54 V, near the lock point, at 29.6 ns |
-| whole core without the DLL, 11 ns | over 40 min, stopped |
-| whole core without the DLL, first 0.4 ns | 30 s: 868 time points, about 3 Newton iterations each, 28 ms a point, nearly all of it device load |
-| conversion benches at tt | over their 30 min limit, stopped |
+| `dll_lock` at tt | the closed loop's 101 ns took 1107 s with one other run beside it, 1708 s with two (it had crawled before: see `doc/failures/dll_lock_stop_conditions.rst`) |
+| whole circuit with the logic, first 1.5 ns, by hand | 127 s: 3120 time points, 3.0 Newton iterations a point, 41 ms a point, nearly all of it device load (1046 MOSFETs) |
+| `conv_4p05` at tt, the conversion run alone | about 26 min to 16.5 ns with the logic (run by hand; before the co-simulation fix it never finished, see `doc/failures/cosim_wide_port.rst`) |
+| the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
 
-The last `.ci/run` on a clean clone took 64 minutes of wall time (90 CPU minutes) on 8 cores, and ended with
-SIGNOFF OPEN for both configurations. Its longest runs were `dll_lock` at tt and the four conversion benches at
-tt, each stopped at its limit.
+The `.ci/run` on a clean clone before these fixes took 64 minutes of wall time (90 CPU minutes) on 8 cores, and
+ended with SIGNOFF OPEN for both configurations; its longest runs were `dll_lock` at tt and the four conversion
+benches at tt, each stopped at its limit. The conversion benches' limits are now 45 to 100 minutes
+(`signoff/tdc.toml`), sized from the run times above.
 
 ## Layout of the repository
 
