@@ -57,14 +57,15 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | bias start-up at -20 and 85 C | 5.05 and 6.48 ns (tt), 6.98 and 8.82 ns (ss_hot) | `bias_start` | 100 ns |
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
 | pump UP against DOWN charge | -1.47% at tt, with two pump units (-0.17% with four) | `pump` | within 0.5% |
-| closed DLL from the shortest delay | one overshoot (486 ps at 22 ns), then 403.8 ps from about 50 ns (period error 3.76 ps), vctrl 0.574 V, one P0 pulse per period; run before the pump's replica switches were halved | `dll_lock` | lock within 300 ns, 2 ps |
+| closed DLL from the shortest delay | tt: settles about 5 ps long (period error 4.94 ps, vctrl 0.571 V), one P0 pulse per period; ff_cold: within 2 ps from 52 ns (1.02 ps, vctrl 0.25 V), but the deck ends 19 ns later, one short of the bench's 20 ns window, so no lock time | `dll_lock` (CI run of this landing) | lock within 300 ns, 2 ps |
 | sampler clock to q, 30 ps separation, rising and falling d | 87 and 168 ps (tt), 149 and 268 ps (ss_hot), 60 and 116 ps (ff_cold) | `sampler` | 60 ps at ss_hot |
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
 | TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
 | fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | 1 at each of 21 points, 200 to 225 ps; reference tap to fine STOP 237 to 263 ps, depending on the steered branch | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
-| whole conversion, conv_4p05 | code 298 against 324 (T / 12.5 ps), no coarse-code error, valid at 15.4 ns; vctrl wandered from 0.51 to 0.89 V, lap 430 to 400 ps; run with the DLL before its retuning, and its data files read by hand because the bench stopped on a missing probe vector at the end | `conv_4p05` | 3.944 LSB |
-| mean supply power, START to the valid code of that run | 6.7 mW (computed by hand from that run's supply current) | `conv_4p05` | 12 mW (row on `conv_12p9`) |
+| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 11, 310, 1019 against T / 12.5 ps = 24, 324, 1032: 13, 14, 13 LSB, a fixed offset from the placeholder N_offset (8; the runs put it at -5), and no coarse-code error | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
+| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit code 119 against 136 (17 LSB), no coarse-code error; the second hit never became valid | `conv_1p7` (CI run of this landing) | 2.144 LSB each |
+| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.19 mW at tt | `conv_12p9` (CI run of this landing) | 12 mW |
 
 ## Status
 
@@ -80,8 +81,9 @@ code is valid. The closed DLL's deck had paused at every time point after its fi
 101 ns in about 18 to 28 minutes. The loop rang and slewed because the pump's charge reached vctrl through the
 integrator's capacitor faster than the OTA could answer; with half the pump current and twice the OTA's input
 current it locks from the shortest delay, but about 4 ps long, and the start of a whole-circuit run from the
-lock point still takes one unmatched reference edge. The coarse count of the first complete conversion named
-the right ring edge, but the code is not right yet. `signoff/pending` lists every row and part that is not met
+lock point still takes one unmatched reference edge. In the CI run of this landing, the conversions at tt
+named the right ring edge every time and were off by a fixed 13 to 14 LSB, the placeholder N_offset of the logic
+(8, where the runs put it at -5), so the code is not right yet. `signoff/pending` lists every row and part that is not met
 or not built, with its figure or reason, and CI prints it.
 
 ## Ports
@@ -150,8 +152,12 @@ Measured on this machine, one thread per ngspice run, at tt.
 | whole circuit with the logic, first 1.5 ns, by hand | 127 s: 3120 time points, 3.0 Newton iterations a point, 41 ms a point, nearly all of it device load (1046 MOSFETs) |
 | `conv_4p05` at tt, the conversion run alone | about 26 min to 16.5 ns with the logic (run by hand; before the co-simulation fix it never finished, see `doc/failures/cosim_wide_port.rst`) |
 | the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
+| conversion runs at tt in the CI run of this landing (ngspice alone, after the lock search) | conv_0p3 1052 s, conv_4p05 1320 s, conv_12p9 1997 s, conv_1p7 2890 s |
+| `dll_lock` closed loop in that run | 1408 s (tt), 997 s (ff_cold) |
 
-The `.ci/run` on a clean clone before these fixes took 64 minutes of wall time (90 CPU minutes) on 8 cores, and
+The `.ci/run` on a clean clone of this landing took 60 minutes of wall time on 8 cores (57 of them in the
+tdc configuration's rows) and ended with SIGNOFF OPEN for both configurations; its longest run was `conv_1p7`
+at tt (about 53 minutes, lock search included). The one before these fixes took 64 minutes of wall time (90 CPU minutes) on 8 cores, and
 ended with SIGNOFF OPEN for both configurations; its longest runs were `dll_lock` at tt and the four conversion
 benches at tt, each stopped at its limit. The conversion benches' limits are now 45 to 100 minutes
 (`signoff/tdc.toml`), sized from the run times above.
