@@ -24,7 +24,7 @@ def code_offset():
 
 
 def loop_ic(corner, vlock):
-    """Initial conditions of the DLL's bias, pump and integrator, from a run of those blocks alone with the
+    """Initial conditions of the DLL's bias, pump, integrator and preset, from a run of those blocks alone with the
     integrator's output held at the locked vctrl and its virtual ground at vref. With these held, the operating
     point of the whole core converges, and the loop starts at its lock."""
     deck = Path(sim.ROOT, "benches/loop_point.sp").read_text()
@@ -90,8 +90,8 @@ def main():
     time, phases = sim.read_wrdata(corner.folder / "phases.txt", 4)
     phase_edges = [edges.crossings(time, phase, half, "rise") for phase in phases]
     time, (accepted, fine_start, fine_stop) = sim.read_wrdata(corner.folder / "oneshots.txt", 3)
-    # Only edges after START count: the run starts every node at zero, and the one-shots may
-    # glitch while the supply settles
+    # Only edges after START count: the operating point may leave a one-shot node high until the
+    # logic's reset clears the fine stage
     accepted_edges, start_edges, stop_one_shots = (edges.crossings(time, wave, half, "rise")
                                                    for wave in (accepted, fine_start, fine_stop))
     accepted_edges, start_edges, stop_one_shots = (found[found > t_start] for found in

@@ -1,4 +1,4 @@
-* operating point of the DLL's bias, pump and integrator at the locked vctrl, for the whole-circuit runs
+* operating point of the DLL's bias, pump, integrator and preset at the locked vctrl, for the whole-circuit runs
 .param vlock=0.58
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 1n 0 1.1n {vdd})
