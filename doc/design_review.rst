@@ -133,8 +133,8 @@ run that covers each finding now, or says why none does yet. What the review tar
        200 ps line.
      - Serious
      - Every ring and the replica line are started through b by one start_pulse design.
-     - ``dll_lock`` prints ``p0_pulses_per_period``: 1 at tt (run while designing). ff_cold has no lock point
-       inside the OTA's range yet.
+     - ``dll_lock`` prints ``p0_pulses_per_period``: 1 at tt and at ff_cold from the preset (CI run, schematic).
+       ss_hot has no lock point inside the OTA's range yet.
    * - R19
      - The phase overlap was narrower than the spread of the samplers' sampling instants.
      - Serious

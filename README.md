@@ -52,8 +52,8 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
 | fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
-| OTA phase margin in the loop, -20 and 85 C | 60.8 and 60.4 deg (tt), with the input pair at 20 uA a side; before that change 71.1 and 73.3 (ss_hot), 59.9 and 61.8 (ff_cold), where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at vdd/2 | `ota_loop` | at least 60 deg |
-| OTA output range, -20 and 85 C | 0.19 to 0.95 and 0.25 to 0.93 V (tt); before the input pair change 0.18 to 0.89 and 0.23 to 0.85 V (ss_hot) | `ota_loop` | 0.30 V to vdd - 0.30 V |
+| OTA phase margin in the loop, -20 and 85 C | 60.8 and 60.4 deg (tt), 66.4 and 65.3 (ss_hot), 56.2 and 57.4 (ff_cold), with the input pair at 20 uA a side; where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at vdd/2 | `ota_loop` (CI run of this landing) | at least 60 deg |
+| OTA output range, -20 and 85 C | 0.19 to 0.95 and 0.25 to 0.93 V (tt), 0.17 to 0.88 and 0.23 to 0.84 V (ss_hot), 0.21 to 1.03 and 0.27 to 1.02 V (ff_cold) | `ota_loop` (CI run of this landing) | 0.30 V to vdd - 0.30 V |
 | bias start-up at -20 and 85 C | 5.05 and 6.48 ns (tt), 6.98 and 8.82 ns (ss_hot) | `bias_start` | 100 ns |
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
 | pump UP against DOWN charge | -1.47% at tt, with two pump units (-0.17% with four) | `pump` | within 0.5% |
