@@ -12,7 +12,7 @@ RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_ctl.sv rtl/tdc_ctl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all cells rtl test unit signoff convert review review-r2 review-r6 review-r8 clean
+.PHONY: all cells rtl test unit signoff convert review review-r2 review-r3 review-r5 review-r6 review-r8 clean
 
 all: cells rtl build/vernier_core.spice
 
@@ -52,12 +52,22 @@ test: all unit signoff
 # Review targets at tt, results kept in doc/review
 STEP ?= 5
 
-review: review-r2 review-r6 review-r8
+review: review-r2 review-r3 review-r5 review-r6 review-r8
 
 review-r2: all
 	@mkdir -p doc/review
 	STEP=$(STEP) signoff sim signoff/tdc.toml review_r2 --corner tt | tee doc/review/r2_tt_step$(STEP)ps.txt
 	grep -v '^running\|took' build/signoff/tdc.sim.review_r2/spec/review_r2/*/command.log >> doc/review/r2_tt_step$(STEP)ps.txt
+
+review-r3: all
+	@mkdir -p doc/review
+	signoff sim signoff/tdc.toml review_r3 --corner tt | tee doc/review/r3_tt.txt
+	grep -v '^running\|took' build/signoff/tdc.sim.review_r3/spec/review_r3/*/command.log >> doc/review/r3_tt.txt
+
+review-r5: all
+	@mkdir -p doc/review
+	signoff sim signoff/tdc.toml review_r5 --corner tt | tee doc/review/r5_tt.txt
+	grep -v '^running\|took' build/signoff/tdc.sim.review_r5/spec/review_r5/*/command.log >> doc/review/r5_tt.txt
 
 review-r6: all
 	@mkdir -p doc/review

@@ -12,36 +12,81 @@ from tdcbench import codes, edges, lock, sim  # noqa: E402
 START = 2.5e-9
 # The run stops once the last code is valid; this is only its upper bound
 SETTLE = 12e-9
+# With a STOP in the dead time: the first hit's code, the clear and the reopened gate all fit in this
+DEAD_TIME_RUN = 20e-9
 
 
 def code_offset():
     """N_offset as the conversion control is built with it."""
     text = (sim.ROOT / "rtl" / "tdc_ctl_cosim.sv").read_text()
-    found = re.search(r"parameter\s+int\s+N_OFFSET\s*=\s*(\d+)", text)
+    found = re.search(r"parameter\s+int\s+N_OFFSET\s*=\s*(-?\d+)", text)
     if not found:
         raise SystemExit("rtl/tdc_ctl_cosim.sv sets no N_OFFSET")
     return int(found[1])
 
 
+# The free loop's run before the conversion starts, a whole number of reference periods
+LOOP_SETTLE = 24e-9
+# Nets of the dll subcircuit that loop_running.sp names at its top level
+DLL_NETS = {"vbn", "vbp", "vbcn", "vbcp", "vref", "vg", "up", "upb", "dn", "dnb"}
+DLL_BLOCKS = ("xbias.", "xstart.", "xpfd.", "xcp.", "xota.", "xcf.", "xline.")
+# The core's nets and blocks around the dll
+CORE_NETS = {"ref_b", "pref", "pfb", "vctrl_r"}
+CORE_BLOCKS = ("xin_ref.", "xrf.", "xcr.")
+
+
+def core_name(name):
+    """The conversion bench's name of a loop_running.sp node, or None for the bench's own nets."""
+    if "#" in name:
+        return None
+    if name == "vctrl":
+        return name
+    if name in DLL_NETS or name.startswith(DLL_BLOCKS):
+        return f"xcore.xdll.{name}"
+    if name in CORE_NETS or name.startswith(CORE_BLOCKS):
+        return f"xcore.{name}"
+    return None
+
+
 def loop_ic(corner, vlock):
-    """Initial conditions of the DLL's bias, pump, integrator and preset, from a run of those blocks alone with the
-    integrator's output held at the locked vctrl and its virtual ground at vref. With these held, the operating
-    point of the whole core converges, and the loop starts at its lock."""
+    """The DLL as it runs at lock, as the initial state of the whole circuit.
+
+    loop_point.sp settles the bias, pump, integrator and preset at the locked vctrl (cheap, long), then
+    loop_running.sp runs the whole loop from there for ten reference periods with vctrl and the virtual ground
+    held, so that the replica line carries its pulse, and then free for LOOP_SETTLE, so that the integrator
+    and the detector sit where they sit at the closed loop's own lock. Its last point, at the same reference
+    phase as the conversion's start, is every DLL node's initial condition. With
+    these held, the operating point of the whole core converges, and the loop starts locked: an empty line
+    would meet the first reference edge with no feedback edge, and the detector's answer, a whole period of
+    UP or DOWN, would kick vctrl off the lock."""
     deck = Path(sim.ROOT, "benches/loop_point.sp").read_text()
     names = re.findall(r"(?m)^\.meas tran (\w+) ", deck)
     log = sim.run(corner, "loop_point", sim.deck_body("benches/loop_point.sp", {"vlock": f"{vlock:.6f}"}))
     volts = dict(zip(names, sim.values(log, *names)))
     # The integrator's capacitor (and its inner node) at vctrl against the virtual ground at vref
-    points = [f"v(vctrl)={vlock:.6f}", f"v(xcore.xdll.xcf.1)={vlock:.6f}", f"v(xcore.xdll.vg)={volts['vref']:.5f}"]
-    points += [f"v(xcore.xdll.{name.replace('__', '.')})={value:.5f}" for name, value in volts.items()]
-    return " ".join(points)
+    settled = [f"v(xcf.1)={vlock:.6f}"] + [f"v({name.replace('__', '.')})={value:.5f}" for name, value in volts.items()]
+    body = sim.deck_body("benches/loop_running.sp", {"vlock": f"{vlock:.6f}"}).replace("@loop_ic@", " ".join(settled))
+    sim.run(corner, "loop_running", body)
+    state = sim.read_raw_last(corner.folder / "state.raw")
+    # Then the loop free, from there, until it has settled at its own lock with its own ripple
+    running = [f"v({name})={value:.5f}" for name, value in state.items() if core_name(name)]
+    body = sim.deck_body("benches/loop_running.sp", {"vlock": f"{vlock:.6f}", "rhold": "1e12",
+                                                      "tend": f"{LOOP_SETTLE:.4g}"})
+    sim.run(corner, "loop_settled", body.replace("@loop_ic@", "\n+ ".join(running)))
+    state = sim.read_raw_last(corner.folder / "state.raw")
+    points = [f"v({core_name(name)})={value:.5f}" for name, value in state.items() if core_name(name)]
+    if len(points) < 50 or not any(point.startswith("v(xcore.xdll.xline.") for point in points):
+        raise SystemExit(f"loop_running left {len(points)} DLL nodes, not the running loop")
+    # Ten to a line
+    return "\n+ ".join(" ".join(points[index:index + 10]) for index in range(0, len(points), 10))
 
 
 def stop_wave(stops, vdd):
-    """PWL points of the STOP pin source: 30 ps edges, 2 ns high."""
+    """PWL points of the STOP pin source: 30 ps edges, 2 ns high, or half the time to the next STOP."""
     points = []
-    for time in stops:
-        points += [(time, 0), (time + 30e-12, vdd), (time + 2e-9, vdd), (time + 2.03e-9, 0)]
+    for index, time in enumerate(stops):
+        high = 2e-9 if index + 1 == len(stops) else min(2e-9, (stops[index + 1] - time) / 2)
+        points += [(time, 0), (time + 30e-12, vdd), (time + high, vdd), (time + high + 30e-12, 0)]
     return " ".join(f"{time * 1e9:.4f}n {volts:g}" for time, volts in points)
 
 
@@ -50,6 +95,8 @@ def main():
     parser.add_argument("interval", type=float, help="first STOP after START, ns")
     parser.add_argument("--second", type=float, help="second STOP after the first, ns")
     parser.add_argument("--power", action="store_true", help="print the mean supply power")
+    parser.add_argument("--dead-time", action="store_true",
+                        help="the second STOP falls in the dead time of the first: it must be dropped, and the first code kept")
     args = parser.parse_args()
     corner = sim.Corner()
 
@@ -64,8 +111,13 @@ def main():
     vvp = sim.ROOT / "build" / "ctl.vvp"
     if not vvp.exists():
         raise SystemExit(f"{vvp} is missing: run make first")
+    if args.dead_time and len(stops) != 2:
+        raise SystemExit("--dead-time needs --second")
+    # A dropped STOP leaves hit 1 invalid, so that run goes on past the reopened gate and stops early only
+    # if hit 1 becomes valid after all
+    tstop = stops[0] + DEAD_TIME_RUN if args.dead_time else stops[-1] + SETTLE
     body = sim.deck_body("benches/conv.sp", {"tflop": f"{corner.flop_delay:.4g}",
-                                              "tstart": f"{START:.4g}", "tstop": f"{stops[-1] + SETTLE:.4g}"})
+                                              "tstart": f"{START:.4g}", "tstop": f"{tstop:.4g}"})
     # ngspice lowers the case of sim_args, so the logic is linked into the run folder
     link = corner.folder / "ctl.vvp"
     link.unlink(missing_ok=True)
@@ -83,6 +135,9 @@ def main():
     stop_edges = edges.crossings(time, stop, half, "rise")
     if len(stop_edges) != len(stops):
         raise SystemExit(f"{len(stop_edges)} STOP edges at the pin, {len(stops)} driven")
+    if args.dead_time:
+        # Only the first STOP is converted; the second must leave hit 1 invalid
+        stop_edges = stop_edges[:1]
     changes = codes.read_vcd((corner.folder / "codes.vcd").read_text())
 
     # Ring edges, and the edge R that each hit measured from: the fine STOP edge less the matched
@@ -124,6 +179,8 @@ def main():
         print(f"hit_error{suffix} = {codes.final(changes, f'error{index}')}")
         print(f"error{suffix}_lsb = {error:.4f}")
     print(f"coarse_errors = {coarse}")
+    if args.dead_time:
+        print(f"dead_time_stop_dropped = {int(codes.final(changes, 'valid1') != '1')}")
 
     # Mean supply power from START to the last valid code
     if args.power:

@@ -46,13 +46,14 @@ aprobe [valid0 valid1] [probe_valid0 probe_valid1] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .model control d_cosim(simulation="ivlng" sim_args=["@vvp@"] delay=1e-12)
 
-* Start the loop at its locked control voltage, with every node of the bias, the pump, the integrator and
-* the preset (capacitors' inner nodes too) where a run of those blocks alone at that vctrl left them. These
-* are held while ngspice finds the operating point of everything else: gmin and source stepping fail on the
-* whole core and its transient operating point converges, so the logic and the rings start settled.
+* Start the loop running at its locked control voltage: every node of the DLL (capacitors' inner nodes too)
+* where a run of the loop at that vctrl left it ten reference periods in, at this reference phase, with the
+* replica line carrying its pulse (loop_running.sp). These are held while ngspice finds the operating point
+* of everything else: gmin and source stepping fail on the whole core and its transient operating point
+* converges, so the logic and the rings start settled.
 .ic @loop_ic@
 
-.save v(start) v(stop) i(vdd) v(vctrl) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
+.save v(start) v(stop) i(vdd) v(vctrl) v(xcore.vctrl_r) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
 .save v(xcore.sample) v(xcore.xfine.fstart) v(xcore.xfine.fstop) v(probe_valid0) v(probe_valid1)
 .save v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4)
 .save v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
@@ -62,6 +63,7 @@ aprobe [valid0 valid1] [probe_valid0 probe_valid1] from_logic
 stop when v(@last_valid@) > @half_vdd@
 run
 wrdata pins.txt v(start) v(stop) i(vdd) v(vctrl)
+wrdata tuning.txt v(vctrl) v(xcore.vctrl_r)
 wrdata phases.txt v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xcore.ph4)
 wrdata vernier.txt v(xcore.xfine.s1) v(xcore.xfine.s2) v(xcore.xfine.s3) v(xcore.xfine.s4) v(xcore.xfine.f1) v(xcore.xfine.f2) v(xcore.xfine.f3) v(xcore.xfine.f4)
 wrdata oneshots.txt v(xcore.sample) v(xcore.xfine.fstart) v(xcore.xfine.fstop)

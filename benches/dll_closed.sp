@@ -23,9 +23,13 @@ Xw_ref ref vss cparasitic c=6f
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+25p} {vdd})
 Ren en_src en 100
 
-* Loop under test, with the ring gates on vctrl
+* Loop under test, with the rings' low-pass on vctrl
 Xdll ref en vctrl pref pfb vdd vss dll
-Xring vctrl vss cap_cmim w=13u l=13u
+* The rings' low-pass as in the core: rings' gates and route behind it
+Xrf vctrl vctrl_r vss rhigh w=0.5u l=2u m=1 b=0
+Xcr vctrl_r vss cap_cmim w=36u l=36u m=1
+Xring vctrl_r vss cap_cmim w=13u l=13u
+Xw_vctrl_r vctrl_r vss cparasitic c=30f
 
 * Start with every line node low
 * The replica line has no clear input, so its power-up state is set here.
@@ -36,7 +40,8 @@ Xring vctrl vss cap_cmim w=13u l=13u
 .save v(pref) v(pfb) v(vctrl) v(en)
 
 .control
-* Stop every 5 ns from 25 ns after enable and end once the last 20 ns hold within 2 ps
+* Stop every 5 ns from 25 ns after enable and end once the last 22 ns hold within 2 ps: the pulses checked
+* then span at least the bench's 20 ns window, launch to launch, less the 0.7 ns held back at the end
 let tcheck = ten_c + 25e-9
 stop when time > $&tcheck
 run
@@ -44,7 +49,7 @@ let locked = 0
 while time[length(time)-1] < tstop_c - 1e-12
   let tend = time[length(time)-1]
   let half = 0.5*vdd_c
-  let tfrom = tend - 20e-9
+  let tfrom = tend - 22e-9
   let worst = 0
   let k = 1
   while k < 100

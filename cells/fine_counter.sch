@@ -73,12 +73,12 @@ C {lab_pin.sym} 380 600 0 0 {name=lMNH2g lab=rn}
 C {lab_pin.sym} 420 630 0 0 {name=lMNH2s lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=lMNH2b lab=vss}
 T {open in clear} 445 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNH4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNH4 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=lMNH4d lab=hy}
 C {lab_pin.sym} 580 300 0 0 {name=lMNH4g lab=halt}
 C {lab_pin.sym} 620 330 0 0 {name=lMNH4s lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=lMNH4b lab=vss}
-T {keeps hy low once halted} 645 240 0 0 0.2 0.2 {}
+T {weak keeper, holds hy low once halted; the clear (MPH1) overrides it} 645 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPH2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=lMPH2s lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=lMPH2g lab=hy}

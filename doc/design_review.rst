@@ -40,8 +40,9 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - The pulse is one element plus the reset delay in every ring, so its width tracks the DLL, each stage holds
        its lead in a lead flag, and the count freezes at the first stage-4 no-lead.
-     - ``lead_sweep`` with bench sources in place of the rings at tt: n about 3 codes high, one jump of 4.
-       The sweep with the real rings and the other corners are not built.
+     - ``make review-r3`` (the real rings from bench one-shots) at tt: 13 of 37 residues more than 1 LSB off,
+       the worst 2.4 LSB, no jump of 4. ``lead_sweep`` (bench sources in place of the rings): n about 3 codes
+       high, one jump of 4. The other corners are not run.
    * - R4
      - The fine LSB was not T_coarse / 8, because Vernier nodes carried other loads than coarse nodes and a
        capacitor-only trim did not scale the device capacitance.
@@ -54,7 +55,8 @@ run that covers each finding now, or says why none does yet. What the review tar
        on the 0.3 ns interval).
      - Serious
      - The same untracked cells in both paths, so the difference is one fixed value.
-     - ``conv_0p3`` at every corner once the circuit converts. The input-path bench is not built yet.
+     - ``make review-r5`` at tt: -0.93 LSB (-15.1 and -8.3 ps at 0.3 and 1.7 ns), the input paths' part of
+       N_offset. The spread across corners is not run yet; ``conv_0p3`` at every corner.
    * - R6
      - The DLL's static error exceeded 2 ps at ss_hot (2% pump mismatch and a 95 ps reset).
      - Serious
@@ -100,7 +102,7 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - The same handshake element in both Vernier rings, and a lead flag per stage (set by the slow tap,
        cleared after the fast tap) read by a sampler clocked through a gate matched to the flag's set path.
-     - The residue sweep of R3 (``lead_sweep``, bench sources in place of the rings) at tt: missed, see R16.
+     - The residue sweep of R3 (``make review-r3``) at tt: missed, 13 of 37 points, see R3 and R16.
    * - R14
      - The tuning capacitors carried charge from one pass to the next, so the first pass after idle was slower
        than the steady state and every later code was offset.

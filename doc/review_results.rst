@@ -20,6 +20,24 @@ from the schematic.
        last delay depends on the steered branch by up to 26 ps (about 2 LSB), which the fine START path does not
        follow, so it is an error of the code and not a fixed offset. The 5 ps and 1 ps steps and the other corners
        were not run. The bench drives the phases from its own sources, not from the coarse ring.
+   * - ``review-r3``
+     - R3, R13: the fine count against the residue, with the real Vernier rings
+     - Run (``make review-r3``), output in ``doc/review/r3_tt.txt``: the fine stage from its one-shots (bench
+       sources a residue r apart, 30 ps edges through 100 ohm) with the real rings, lead flags, samplers and
+       counter at the locked vctrl, r from 60 to 240 ps in 5 ps steps. Missed: 13 of the 37 points are more than
+       1 LSB from r / 12.5 ps (whole-LSB offset 0), the worst by 2.4 LSB, and the largest step between
+       neighbours is 2 (no jump of 4). The count never shows a pattern of 3: it steps from laps k, pattern 2 to
+       laps k + 1, pattern 0, 15 to 20 ps early, at every stage-4 boundary (80, 135 and 185 ps), and the last
+       three points (230 to 240 ps) fall back by a lap. The other corners were not run.
+   * - ``review-r5``
+     - R5: the START path to the reference edge against the STOP path to the fine stage
+     - Run (``make review-r5``), output in ``doc/review/r5_tt.txt``: the input buffers, START latch, coarse ring,
+       STOP gate, samplers, lap counters, delay cells and fine select of the core, with the ring at vctrl = vdd / 2
+       and the element delay taken from the run's own edges. The STOP path to the fine START less the START path
+       to R and R's path to the fine STOP is -15.1 ps for a 0.3 ns interval and -8.3 ps for 1.7 ns, -0.93 LSB
+       on their mean. That is the input paths' part of N_offset (-5); the fine count's zero gives the rest. The
+       6.7 ps between the two intervals is the branch of fine select that the reference edge takes (R2). The
+       other corners, where the spread across corners is judged (at most 10 ps), were not run.
    * - ``review-r6``
      - R6: detector reset width and charge per cycle
      - Run while designing, not through the target: reset 118 ps at tt and 183 ps at ss_hot against 55 ps at ss,
@@ -28,9 +46,7 @@ from the schematic.
        charge figures there are not valid.
    * - ``review-r8``
      - R8: STOPs at 1.7 and 2.3 ns, code0 equal to the single-STOP code
-     - Not run. The whole circuit now runs a conversion to its valid code, but the code is not yet right.
+     - @R8@
    * - none yet
-     - R3, R5, R7, R9, R19, R22, C6
-     - Not built. Each stands in ``signoff/pending`` with its reason. The residue sweep of R3 was run with bench
-       sources in place of the rings (``lead_sweep`` at tt): 11 of 37 points missed, with jumps of 4 or more near
-       the stage-4 boundaries.
+     - R7, R9, R19, R22, C6
+     - Not built. Each stands in ``signoff/pending`` with its reason.

@@ -26,11 +26,23 @@ xw_count count_rn vss cparasitic c=8f
 
 * START latch, coarse ring and DLL
 xctl start_b ring_rn run ring_clr vdd vss ring_ctrl
-xring run ring_clr vctrl ph1 ph2 ph3 ph4 vdd vss coarse_ring
+xring run ring_clr vctrl_r ph1 ph2 ph3 ph4 vdd vss coarse_ring
 xdll ref_b en vctrl pref pfb vdd vss dll
 xw_run run vss cparasitic c=6f
 xw_ring_clr ring_clr vss cparasitic c=10f
-xw_vctrl vctrl vss cparasitic c=40f
+xw_vctrl vctrl vss cparasitic c=10f
+
+* The rings' tuning voltage: vctrl through a low-pass of about 10 ns, so that neither the pump's pulses
+* (about 20 mV of ripple at the integrator's output each reference period) nor the tuning switches' charge
+* when the coarse and Vernier rings start and stop (which moved vctrl by up to 86 mV during a fine
+* conversion) reach the rings at full size. The rings draw no DC current, so vctrl_r is vctrl at DC; the
+* replica line stays on vctrl, inside the loop.
+* About 5 kOhm, for a corner of about 16 MHz with the capacitor
+xrf vctrl vctrl_r vss rhigh w=0.5u l=2u m=1 b=0
+* About 2 pF: the rings' switching charge moves it by about 13 mV (0.5 pF with 20 kOhm took the OTA's
+* phase margin at tt and -20 C to 56.5 deg)
+xcr vctrl_r vss cap_cmim w=36u l=36u m=1
+xw_vctrl_r vctrl_r vss cparasitic c=30f
 xw_ph1 ph1 vss cparasitic c=8f
 xw_ph2 ph2 vss cparasitic c=8f
 xw_ph3 ph3 vss cparasitic c=8f
@@ -48,6 +60,6 @@ xw_p2 p2 vss cparasitic c=4f
 xw_p4 p4 vss cparasitic c=4f
 
 * Fine stage
-xfine ph1 ph2 ph3 ph4 k1 kb1 k2 kb2 k3 kb3 k4 kb4 sample fine_clr vctrl p2 p4 hit strobe1 strobe2
+xfine ph1 ph2 ph3 ph4 k1 kb1 k2 kb2 k3 kb3 k4 kb4 sample fine_clr vctrl_r p2 p4 hit strobe1 strobe2
 + laps0 laps1 laps2 pat1 pat2 pat3 halt vdd vss fine_stage
 .ends

@@ -1,7 +1,7 @@
 // Code arithmetic of one hit
 `timescale 1ps/1ps
 module tdc_code #(
-  parameter int N_OFFSET = 8
+  parameter int N_OFFSET = -5  // from the whole-circuit runs, see tdc_ctl_cosim
 ) (
   input  logic [3:0]  phase,      // captured samples of PH4..PH1
   input  logic [1:0]  x_low,      // Johnson count {b1, b0}: 00, 01, 11, 10

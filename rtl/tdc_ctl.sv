@@ -1,7 +1,7 @@
 // Conversion control
 `timescale 1ps/1ps
 module tdc_ctl #(
-  parameter int N_OFFSET = 8,
+  parameter int N_OFFSET = -5,  // from the whole-circuit runs, see tdc_ctl_cosim
   parameter int FINE_TIMEOUT = 8
 ) (
   input  logic        clk,

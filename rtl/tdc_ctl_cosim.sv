@@ -1,7 +1,12 @@
 // Co-simulation wrapper of the conversion control
 `timescale 1ps/1ps
 module tdc_ctl_cosim #(
-  parameter int N_OFFSET = 8
+  // N_offset in LSB: the fixed part of the code that the input paths and the fine count's zero leave.
+  // Set from the whole-circuit runs at tt on the schematic: with N_offset = 8, conv_0p3 gave code 11
+  // against 24 and conv_12p9 gave 1019 against 1032, both 13 LSB low, so N_offset = 8 - 13 = -5. Of
+  // that, the input paths give -0.9 LSB (review_r5 at tt) and the fine count, which reads about 3 to 4
+  // codes high (lead_sweep), the rest.
+  parameter int N_OFFSET = -5
 ) (
   input  logic [0:22] din,
   // Two output words: ngspice's Icarus shim masks a port's bits in a 32-bit word and spins

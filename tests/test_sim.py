@@ -35,3 +35,38 @@ def test_wrdata_needs_its_columns(tmp_path):
     assert list(time) == [0, 1e-12] and list(first) == [0, 0.5] and list(second) == [1, 1.2]
     with pytest.raises(ValueError):
         sim.read_wrdata(path, 3)
+
+
+RAW = """Title: * state
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xa.n1)\tvoltage
+\t2\tv(out)\tvoltage
+Values:
+ 0\t1.0e-09
+\t0.25
+\t1.1
+ 1\t2.0e-09
+\t0.75
+\t-0.05
+"""
+
+
+def test_raw_gives_the_last_point_by_name(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert sim.read_raw_last(path) == {"time": 2e-9, "xa.n1": 0.75, "out": -0.05}
+
+
+def test_cut_or_empty_raw_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW[:-6])
+    with pytest.raises(ValueError):
+        sim.read_raw_last(path)
+    path.write_text(RAW.split("Values:")[0])
+    with pytest.raises(ValueError):
+        sim.read_raw_last(path)

@@ -84,3 +84,26 @@ def read_wrdata(path, count):
     if table.shape[1] != 2 * count:
         raise ValueError(f"{path} has {table.shape[1]} columns, not {2 * count}")
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def read_raw_last(path):
+    """Every vector at the last time point of an ASCII rawfile, by name (v(x) as x)."""
+    text = Path(path).read_text()
+    if "Values:\n" not in text:
+        raise ValueError(f"{path} holds no values")
+    head, body = text.split("Values:\n", 1)
+    lines = head.splitlines()
+    counts = [line for line in lines if line.startswith("No. Variables:")]
+    if len(counts) != 1 or "Variables:" not in lines:
+        raise ValueError(f"{path} has no variable list")
+    count = int(counts[0].split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[start:start + count]]
+    if len(names) != count:
+        raise ValueError(f"{path} lists {len(names)} variables, not {count}")
+    tokens = body.split()
+    # Each point is its index and one value a variable
+    if not tokens or len(tokens) % (count + 1):
+        raise ValueError(f"{path} ends inside a point")
+    last = tokens[-count:]
+    return {(name[2:-1] if name.startswith("v(") else name): float(value) for name, value in zip(names, last)}

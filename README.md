@@ -23,7 +23,8 @@ as SystemVerilog. The whole circuit now runs a conversion to a valid code at tt,
                           Vernier pair: start_pulse ─ slow ring (112.5 ps)   start_pulse ─ fast ring (100 ps)
                                         lead_flag, lead_gate and sa_dff per stage ─ fine_counter ─ laps, pattern, halt
  lap counters X (p4) and Y (p2), two-bit Johnson counts, low bits captured on strobe 1 (buffered fine STOP)
- ref ─── io_buf ─┬─ replica line (start_pulse, 6 elements) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ every ring
+ ref ─── io_buf ─┬─ replica line (start_pulse, 6 elements) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ replica line
+                 │                         vctrl ─ low-pass (about 5 kOhm, 2 pF) ─ vctrl_r ─ coarse ring and Vernier pair
                  └─ divide by 4 ─ control clock (625 MHz)
  conversion control (rtl/, co-simulated through d_cosim): c counters, code arithmetic, STOP gate clear,
  fine clear, two hit registers, end of range
@@ -125,7 +126,7 @@ last line is SIGNOFF PASS is signed off.
 | `make` | netlists every cell from its xschem schematic into `build/cells/`, builds the Vernier core's netlist and the control logic for d_cosim |
 | `make test` | the test command: build, unit tests of the measurement code, `signoff run` on every configuration in `signoff/` |
 | `make convert` | runs `conv_4p05` at tt, prints the code against the interval and plots `doc/conversion_4p05.png` |
-| `make review` | the review targets at tt (`review-r2`, `review-r6`, `review-r8`), results in `doc/review/` |
+| `make review` | the review targets at tt (`review-r2`, `review-r3`, `review-r5`, `review-r6`, `review-r8`), results in `doc/review/` |
 | `signoff sim signoff/tdc.toml BENCH --corner tt` | one bench at one corner while you design |
 
 `.ci/run` installs the Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
