@@ -73,7 +73,8 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - The STOP gate sits before the samplers' clock and holds the accepted STOP until the logic has stored the
        hit, so the samplers keep k.
-     - ``make review-r8``: STOPs at 1.7 and 2.3 ns, code0 equal to the single-STOP code.
+     - ``make review-r8``: STOPs at 1.7 and 2.3 ns at tt, code0 135 against 136 and the second STOP dropped;
+       the comparison with the single-STOP code of the same design state was not made.
    * - R9
      - The detector's enable could pair the wrong edges and sit at the preset.
      - Minor

@@ -46,7 +46,11 @@ from the schematic.
        charge figures there are not valid.
    * - ``review-r8``
      - R8: STOPs at 1.7 and 2.3 ns, code0 equal to the single-STOP code
-     - @R8@
+     - Run at tt with the design before the detector's DOWN on-time trim, output in ``doc/review/r8_tt.txt``:
+       code0 135 against T / 12.5 ps = 136 (1 LSB), no coarse-code error, and the STOP 0.6 ns after the first was
+       dropped (valid1 stayed low to the end of the 20 ns run). The single-STOP run of that design state was
+       stopped before its end, so code0 was not compared with it in one design state; the CI run's conv_1p7,
+       after the trim, also gave 135 for its first hit.
    * - none yet
      - R7, R9, R19, R22, C6
      - Not built. Each stands in ``signoff/pending`` with its reason.

@@ -39,7 +39,7 @@ xw_vctrl vctrl vss cparasitic c=10f
 * replica line stays on vctrl, inside the loop.
 * About 5 kOhm, for a corner of about 16 MHz with the capacitor
 xrf vctrl vctrl_r vss rhigh w=0.5u l=2u m=1 b=0
-* About 2 pF: the rings' switching charge moves it by about 13 mV (0.5 pF with 20 kOhm took the OTA's
+* About 2 pF: the rings' switching charge moves it by about 12 mV (0.5 pF with 20 kOhm took the OTA's
 * phase margin at tt and -20 C to 56.5 deg)
 xcr vctrl_r vss cap_cmim w=36u l=36u m=1
 xw_vctrl_r vctrl_r vss cparasitic c=30f

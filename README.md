@@ -7,8 +7,8 @@ elements with an 8-bit lap count gives the coarse code, and a Vernier ring pair,
 delay-locked control voltage as the coarse ring, resolves the 100 to 200 ps residue into 12.5 ps steps.
 
 This is the second transistor-level cut. Every block exists as transistors and the conversion control exists
-as SystemVerilog. The whole circuit now runs a conversion to a valid code at tt, but the code is not yet right
-(see Status).
+as SystemVerilog. The whole circuit converts both hits at tt, within 3 LSB at 4.05 ns; the corners, the DLL's
+pull-in and the fine count's linearity are not met yet (see Status).
 
 ## Block diagram
 
@@ -53,20 +53,22 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
 | fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
-| OTA phase margin in the loop, -20 and 85 C | 60.8 and 60.4 deg (tt), 66.4 and 65.3 (ss_hot), 56.2 and 57.4 (ff_cold), with the input pair at 20 uA a side; where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at vdd/2 | `ota_loop` (CI run of this landing) | at least 60 deg |
+| OTA phase margin in the loop, -20 and 85 C, with the rings' low-pass as its load | 84.4 and 122.3 deg (tt), 94.9 and 131.7 (ss_hot), 83.2 and 127.4 (ff_cold); where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at a fixed vctrl | `ota_loop` (runs made while designing) | at least 60 deg |
 | OTA output range, -20 and 85 C | 0.19 to 0.95 and 0.25 to 0.93 V (tt), 0.17 to 0.88 and 0.23 to 0.84 V (ss_hot), 0.21 to 1.03 and 0.27 to 1.02 V (ff_cold) | `ota_loop` (CI run of this landing) | 0.30 V to vdd - 0.30 V |
 | bias start-up at -20 and 85 C | 5.05 and 6.48 ns (tt), 6.98 and 8.82 ns (ss_hot) | `bias_start` | 100 ns |
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
-| pump UP against DOWN charge | -1.47% at tt, with two pump units (-0.17% with four) | `pump` | within 0.5% |
-| closed DLL from the shortest delay | tt: settles about 5 ps long (period error 4.94 ps, vctrl 0.571 V), one P0 pulse per period; ff_cold: within 2 ps from 52 ns (1.02 ps, vctrl 0.25 V), but the deck ends 19 ns later, one short of the bench's 20 ns window, so no lock time | `dll_lock` (CI run of this landing) | lock within 300 ns, 2 ps |
+| pump UP against DOWN charge at equal inputs | -11.6% at tt after the DOWN on-time trim (-1.47% before); the bench holds the virtual ground at 0.589 V, not at vref, so it does not show the closed loop's balance | `pump` | within 0.5% |
+| closed DLL | tt from the shortest delay: overshoots to 492 ps at 64 ns, 414 to 423 ps at the end of the 101 ns run, one P0 pulse per period (without the rings' low-pass: locked in 45.5 ns, 0.11 ps); tt from its own lock point, free: 400.1 to 400.5 ps from 12 to 30 ns | `dll_lock`; a free run of the loop (scratch deck) | lock within 300 ns, within 2 ps |
 | sampler clock to q, 30 ps separation, rising and falling d | 87 and 168 ps (tt), 149 and 268 ps (ss_hot), 60 and 116 ps (ff_cold) | `sampler` | 60 ps at ss_hot |
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
 | TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
+| fine count n over residues 60 to 240 ps in 5 ps steps, the real Vernier rings from bench one-shots | 13 of 37 residues more than 1 LSB off, the worst 2.4 LSB, no jump of 4; the count steps a lap 15 to 20 ps early at each stage-4 boundary | `make review-r3` | within 1 of r / 12.5 ps, no jump of 4 |
+| input paths: STOP to the fine START, less START to R and R to the fine STOP | -15.1 ps (0.3 ns interval) and -8.3 ps (1.7 ns), -0.93 LSB on their mean, the input paths' part of N_offset = -5 | `make review-r5` | one fixed value within 5 ps at every corner |
 | fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | 1 at each of 21 points, 200 to 225 ps; reference tap to fine STOP 237 to 263 ps, depending on the steered branch | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
-| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 11, 310, 1019 against T / 12.5 ps = 24, 324, 1032: 13, 14, 13 LSB, a fixed offset from the placeholder N_offset (8; the runs put it at -5), and no coarse-code error | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
-| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit code 119 against 136 (17 LSB), no coarse-code error; the second hit never became valid | `conv_1p7` (CI run of this landing) | 2.144 LSB each |
-| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.19 mW at tt | `conv_12p9` (CI run of this landing) | 12 mW |
+| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 24, 321, 1015 against T / 12.5 ps = 24, 324, 1032: 0, 3, 17 LSB, no coarse-code error; the coarse ring runs about 1% slower than the replica line | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
+| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit code 135 against 136 (1 LSB), second hit 1744 against 1736 (8 LSB), which names a ring edge one lap after the one the fine stage measured from (one coarse-code error) | `conv_1p7` (CI run of this landing) | 2.816 and 12.416 LSB, no coarse-code error |
+| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.15 mW at tt | `conv_12p9` (CI run of this landing) | 12 mW |
 
 ## Status
 
@@ -75,17 +77,20 @@ locks mid-range, and the Vernier pair gives a 12.4 to 12.6 ps LSB at tt. The rea
 met. The strong-arm sampler and the fine counter do not meet their budgets yet, so the fine count near a stage-4
 boundary is wrong (see `doc/failures/`), and the detector's reset is twice its budget.
 
-The whole-circuit runs had never finished because ngspice's Icarus shim spins forever on a co-simulated port
-wider than 32 bits; with the logic's outputs split into two ports, a whole-circuit run at tt takes about 41 to
-46 ms a 0.5 ps time point (about 26 minutes for conv_4p05), and each conversion bench now ends once its last
-code is valid. The closed DLL's deck had paused at every time point after its first lock check; it now runs
-101 ns in about 18 to 28 minutes. The loop rang and slewed because the pump's charge reached vctrl through the
-integrator's capacitor faster than the OTA could answer; with half the pump current and twice the OTA's input
-current it locks from the shortest delay, but about 4 ps long, and the start of a whole-circuit run from the
-lock point still takes one unmatched reference edge. In the CI run of this landing, the conversions at tt
-named the right ring edge every time and were off by a fixed 13 to 14 LSB, the placeholder N_offset of the logic
-(8, where the runs put it at -5), so the code is not right yet. `signoff/pending` lists every row and part that is not met
-or not built, with its figure or reason, and CI prints it.
+The whole circuit converts at tt with both hits. Each whole-circuit run starts from the DLL as it runs at its
+own lock: a run of the loop alone, first held at the locked vctrl for ten reference periods so that the
+replica line carries its pulse, then free for 24 ns, gives every DLL node's initial condition
+(`benches/loop_running.sp`). Before that, the empty replica line's first reference edge kicked vctrl by about
+40 mV, and the codes depended on where the kick left the rings. The detector's DOWN on-time was trimmed so
+that the free loop holds its line at 400.1 ps at tt (4.9 ps long before). The rings now take their tuning
+through a low-pass of about 5 kOhm and 2 pF, because the tuning switches' charge moved the integrator's output
+by up to 86 mV while the Vernier rings ran; with it, the OTA's phase margin is above 80 degrees at every corner,
+but the loop overshoots to 492 ps when it pulls in from its preset, most likely because the OTA must also
+carry the 2 pF's current while vctrl falls, so `dll_lock` finds no lock within its 101 ns run at tt (without
+the low-pass the same loop locked in 45.5 ns within 0.11 ps). The coarse ring still runs about 1% slower than the replica line at the same control
+voltage, the fine count steps a lap early near each stage-4 boundary (`make review-r3`), and the second hit
+of conv_1p7 named a ring edge one lap after the one it measured from (the lap capture window). `signoff/pending` lists every row and part that is not met or
+not built, with its figure or reason, and CI prints it.
 
 ## Ports
 
@@ -150,18 +155,20 @@ Measured on this machine, one thread per ngspice run, at tt.
 | `bias_start` | 7.4 min for both temperatures |
 | `vernier_dnl`, one mismatch sample with its lock search | about 5 min |
 | `dll_lock` at tt | the closed loop's 101 ns took 1107 s with one other run beside it, 1708 s with two (it had crawled before: see `doc/failures/dll_lock_stop_conditions.rst`) |
+| the DLL's start for a whole-circuit run: `loop_point`, `loop_running` (held, 4 ns), `loop_settled` (free, 24 ns) | about 6 s, 50 to 70 s and 340 to 370 s |
+| `review_r3`, 37 residues two at a time with its lock search | about 28 min |
+| `review_r5`, two runs | 79 and 116 s |
+| `review_r8`, the conversion run alone | 1927 s |
 | whole circuit with the logic, first 1.5 ns, by hand | 127 s: 3120 time points, 3.0 Newton iterations a point, 41 ms a point, nearly all of it device load (1046 MOSFETs) |
 | `conv_4p05` at tt, the conversion run alone | about 26 min to 16.5 ns with the logic (run by hand; before the co-simulation fix it never finished, see `doc/failures/cosim_wide_port.rst`) |
 | the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
-| conversion runs at tt in the CI run of this landing (ngspice alone, after the lock search) | conv_0p3 1052 s, conv_4p05 1320 s, conv_12p9 1997 s, conv_1p7 2890 s |
-| `dll_lock` closed loop in that run | 1408 s (tt), 997 s (ff_cold) |
+| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 7 minutes) | conv_0p3 1045 s, conv_4p05 1267 s, conv_12p9 2083 s, conv_1p7 2729 s |
+| `dll_lock` closed loop in that run | 1396 s (tt), 1398 s (ff_cold) |
 
-The `.ci/run` on a clean clone of this landing took 60 minutes of wall time on 8 cores (57 of them in the
+The `.ci/run` on a clean clone of this landing took about 64 minutes of wall time on 8 cores (3587 s in the
 tdc configuration's rows) and ended with SIGNOFF OPEN for both configurations; its longest run was `conv_1p7`
-at tt (about 53 minutes, lock search included). The one before these fixes took 64 minutes of wall time (90 CPU minutes) on 8 cores, and
-ended with SIGNOFF OPEN for both configurations; its longest runs were `dll_lock` at tt and the four conversion
-benches at tt, each stopped at its limit. The conversion benches' limits are now 45 to 100 minutes
-(`signoff/tdc.toml`), sized from the run times above.
+at tt (about 54 minutes with its lock search and the DLL's start). The conversion benches' limits are 45 to
+100 minutes (`signoff/tdc.toml`), sized from the run times above.
 
 ## Layout of the repository
 
