@@ -46,9 +46,10 @@ aprobe [valid0 valid1] [probe_valid0 probe_valid1] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .model control d_cosim(simulation="ivlng" sim_args=["@vvp@"] delay=1e-12)
 
-* Start the loop running at its locked control voltage: every node of the DLL (capacitors' inner nodes too)
-* where a run of the loop at that vctrl left it ten reference periods in, at this reference phase, with the
-* replica line carrying its pulse (loop_running.sp). These are held while ngspice finds the operating point
+* Start the loop running at its own lock: every node of the DLL (capacitors' inner nodes too) where a run of
+* the loop left it, held at the locked vctrl for ten reference periods and then free for 24 ns, at this
+* reference phase, with the replica line carrying its pulse (loop_running.sp). These are held while ngspice
+* finds the operating point
 * of everything else: gmin and source stepping fail on the whole core and its transient operating point
 * converges, so the logic and the rings start settled.
 .ic @loop_ic@

@@ -3,9 +3,10 @@
 module tdc_ctl_cosim #(
   // N_offset in LSB: the fixed part of the code that the input paths and the fine count's zero leave.
   // Set from the whole-circuit runs at tt on the schematic: with N_offset = 8, conv_0p3 gave code 11
-  // against 24 and conv_12p9 gave 1019 against 1032, both 13 LSB low, so N_offset = 8 - 13 = -5. Of
-  // that, the input paths give -0.9 LSB (review_r5 at tt) and the fine count, which reads about 3 to 4
-  // codes high (lead_sweep), the rest.
+  // against 24 and conv_12p9 gave 1019 against 1032, both 13 LSB low, so N_offset = 8 - 13 = -5. Those
+  // runs started the DLL with an empty replica line; from the settled loop conv_0p3 gives 24 against 24
+  // with it. The input paths give -0.9 LSB of it (review_r5 at tt); the rest is not split further (the
+  // residue sweep with the real rings, review_r3, reads no whole-LSB offset).
   parameter int N_OFFSET = -5
 ) (
   input  logic [0:22] din,
