@@ -53,12 +53,12 @@ module tdc_code #(
   assign y_full = {(y_bin[1] ? y_s1 : y_s2), y_bin};
 
   // Lap m of R: X counts PH4, Y counts PH2
+  // PH2 of lap m comes before PH3 of lap m, so Y has counted lap m for R = PH2 and for R = PH3 alike.
   always_comb
     case (j)
       3'd4:    lap = x_full - 9'd1;
       3'd1:    lap = x_full;
-      3'd2:    lap = y_full - 9'd1;
-      default: lap = y_full;
+      default: lap = y_full - 9'd1;
     endcase
 
   assign n = {laps, 2'b00} + 5'(pattern[0]) + 5'(pattern[1]) + 5'(pattern[2]);

@@ -46,7 +46,7 @@ module tdc_ctl #(
   logic        strobe2_seen;
   logic [6:0]  x_count, x_s1, x_s2, y_count, y_s1, y_s2;
   logic [12:0] code;
-  logic        past_range, pattern_error;
+  logic        past_range, pattern_error, dropped;
 
   // Upper lap counts of X and Y
   tdc_lap lap_x (.b1(x_b1), .clear_n(count_rn), .strobe1, .strobe2, .count(x_count), .count_s1(x_s1), .count_s2(x_s2));
@@ -86,6 +86,7 @@ module tdc_ctl #(
       valid1   <= 1'b0;
       error0   <= 1'b0;
       error1   <= 1'b0;
+      dropped  <= 1'b0;
     end else begin
       timer  <= timer + 4'd1;
       case (state)
@@ -106,6 +107,7 @@ module tdc_ctl #(
           valid1 <= 1'b0;
           error0 <= 1'b0;
           error1 <= 1'b0;
+          dropped <= 1'b0;
           state  <= WAIT_HIT;
         end
 
@@ -124,8 +126,9 @@ module tdc_ctl #(
           if ((halt_s && strobe2_s) || timer == 4'(FINE_TIMEOUT))
             state <= STORE;
 
-        // Keep an in-range hit, drop one past the range
+        // Keep an in-range hit, drop one past the range and end it there
         STORE: begin
+          dropped <= past_range;
           if (!past_range) begin
             if (hits == 2'd0) begin
               code0  <= code;
@@ -144,9 +147,17 @@ module tdc_ctl #(
         end
 
         // Hold the clear until the fine stage is seen empty
+        // The last hit that a range can take ends the range here. The closed gate still holds that
+        // hit, so waiting for it to fall would hang the control with busy set.
         CLEAR: if (timer[1] && !halt_s && !strobe2_s) begin
-          fine_clr <= 1'b0;
-          state    <= REOPEN;
+          timer <= '0;
+          if (hits == 2'd2 || dropped || range_over_s) begin
+            ring_rn <= 1'b0;
+            state   <= FINISH;
+          end else begin
+            fine_clr <= 1'b0;
+            state    <= REOPEN;
+          end
         end
 
         // Reopen the STOP gate for one cycle while a hit is still to come
@@ -163,13 +174,14 @@ module tdc_ctl #(
             state <= WAIT_HIT;
         end
 
-        // Stop the ring, then clear and re-arm
+        // Stop the ring, clear the gate and the counts, re-arm once run has fallen
         FINISH: begin
+          ring_rn  <= 1'b0;
           busy     <= 1'b0;
           stop_clr <= 1'b1;
           count_rn <= 1'b0;
           fine_clr <= 1'b1;
-          if (timer[1]) begin
+          if (timer[1] && !run_s) begin
             timer <= '0;
             state <= ARM;
           end
