@@ -5,6 +5,9 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 HOME ?= /tmp
+# A piped recipe fails when any command of its pipe does
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -78,10 +81,9 @@ review-r8: all
 	signoff sim signoff/tdc.toml review_r8 --corner tt | tee doc/review/r8_tt.txt
 	cat build/signoff/tdc.sim.review_r8/spec/review_r8/*/command.log >> doc/review/r8_tt.txt
 
-# One conversion at typical, with its plot
+# One conversion at typical, followed as it runs, with its plot
 convert: all
-	signoff sim signoff/tdc.toml conv_4p05 --corner tt
-	python3 benches/plot_conversion.py $$(dirname $$(ls build/signoff/tdc.sim.conv_4p05/spec/conv_4p05/*/codes.vcd | head -n 1)) doc/conversion_4p05.png
+	python3 benches/convert.py
 
 clean:
 	rm -rf build

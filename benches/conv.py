@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tdcbench import codes, edges, lock, sim  # noqa: E402
+from tdcbench import codes, judge, lock, sim  # noqa: E402
 
 START = 2.5e-9
 # The run stops once the last code is valid; this is only its upper bound
@@ -128,63 +128,28 @@ def main():
     # The bench's own time limit in signoff/tdc.toml governs; this one only catches a run that hangs
     sim.run(corner, "conversion", body, minutes=150)
 
-    # Intervals at the pins, codes from the logic
-    time, (start, stop, current, _) = sim.read_wrdata(corner.folder / "pins.txt", 4)
-    half = corner.vdd / 2
-    t_start = edges.first_after(edges.crossings(time, start, half, "rise"), 0)
-    stop_edges = edges.crossings(time, stop, half, "rise")
-    if len(stop_edges) != len(stops):
-        raise SystemExit(f"{len(stop_edges)} STOP edges at the pin, {len(stops)} driven")
-    if args.dead_time:
-        # Only the first STOP is converted; the second must leave hit 1 invalid
-        stop_edges = stop_edges[:1]
+    # Hits and power from the pins, the ring, the one-shots and the logic's outputs
+    pins = sim.read_wrdata(corner.folder / "pins.txt", 4)
+    pins = (pins[0], *pins[1][:3])
+    phases = sim.read_wrdata(corner.folder / "phases.txt", 4)
+    time, waves = sim.read_wrdata(corner.folder / "oneshots.txt", 3)
     changes = codes.read_vcd((corner.folder / "codes.vcd").read_text())
+    hits, power, _ = judge.judge(changes, pins, phases, (time, *waves), len(stops), code_offset(), corner.vdd,
+                                 dead_time=args.dead_time)
 
-    # Ring edges, and the edge R that each hit measured from: the fine STOP edge less the matched
-    # delay of the fine START path (accepted STOP to fine START)
-    time, phases = sim.read_wrdata(corner.folder / "phases.txt", 4)
-    phase_edges = [edges.crossings(time, phase, half, "rise") for phase in phases]
-    time, (accepted, fine_start, fine_stop) = sim.read_wrdata(corner.folder / "oneshots.txt", 3)
-    # Only edges after START count: the operating point may leave a one-shot node high until the
-    # logic's reset clears the fine stage
-    accepted_edges, start_edges, stop_one_shots = (edges.crossings(time, wave, half, "rise")
-                                                   for wave in (accepted, fine_start, fine_stop))
-    accepted_edges, start_edges, stop_one_shots = (found[found > t_start] for found in
-                                                   (accepted_edges, start_edges, stop_one_shots))
-    offset = code_offset()
-
-    coarse = 0
-    last_valid = 0.0
-    for index, t_stop in enumerate(stop_edges):
-        interval = t_stop - t_start
-        if codes.final(changes, f"valid{index}") != "1":
-            raise SystemExit(f"hit {index} never became valid")
-        valid_time = codes.rise_time(changes, f"valid{index}")
-        last_valid = max(last_valid, valid_time)
-        code = codes.word(changes, f"code{index}", 13)
-        error = codes.error_lsb(code, interval)
-        if min(len(accepted_edges), len(start_edges), len(stop_one_shots)) <= index:
-            raise SystemExit(f"hit {index} has no accepted STOP or one-shot edge")
-        laps = sum(int(codes.value_at(changes, f"d_laps{bit}", valid_time)) << bit for bit in range(3))
-        pattern = tuple(int(codes.value_at(changes, f"d_pat{bit}", valid_time)) for bit in (1, 2, 3))
-        n = codes.fine_count(laps, pattern)
-        reference = stop_one_shots[index] - (start_edges[index] - accepted_edges[index])
-        wrong = codes.is_coarse_error(code, n, offset, phase_edges, reference)
-        coarse += wrong
+    for index, hit in enumerate(hits):
         suffix = "" if index == 0 else str(index + 1)
-        print(f"interval{suffix}_ns = {interval * 1e9:.5f}")
-        print(f"code{suffix} = {code}")
-        print(f"fine_count{suffix} = {n}")
-        print(f"reference_edge{suffix} = {codes.reference_edge(phase_edges, reference)}")
-        print(f"hit_error{suffix} = {codes.final(changes, f'error{index}')}")
-        print(f"error{suffix}_lsb = {error:.4f}")
-    print(f"coarse_errors = {coarse}")
+        print(f"interval{suffix}_ns = {hit.interval * 1e9:.5f}")
+        print(f"code{suffix} = {hit.code}")
+        print(f"fine_count{suffix} = {hit.fine_count}")
+        print(f"reference_edge{suffix} = {hit.reference_edge}")
+        print(f"named_edge{suffix} = {hit.named_edge}")
+        print(f"hit_error{suffix} = {int(hit.error_flag)}")
+        print(f"error{suffix}_lsb = {hit.error_lsb:.4f}")
+    print(f"coarse_errors = {sum(hit.coarse_error for hit in hits)}")
     if args.dead_time:
         print(f"dead_time_stop_dropped = {int(codes.final(changes, 'valid1') != '1')}")
-
-    # Mean supply power from START to the last valid code
     if args.power:
-        power = edges.mean_power(time, current, corner.vdd, t_start, last_valid)
         print(f"power_mw = {power * 1e3:.4f}")
 
 
