@@ -11,7 +11,7 @@ SHELL := /bin/bash
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
-RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_ctl.sv rtl/tdc_ctl_cosim.sv
+RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_band.sv rtl/tdc_ctl.sv rtl/tdc_ctl_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 

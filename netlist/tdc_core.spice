@@ -50,7 +50,35 @@ xw_ph4 ph4 vss cparasitic c=8f
 
 * STOP gate, phase samplers, lap counters and divider
 xcap stop_b run stop_clr count_rn ph1 ph2 ph3 ph4 p2 p4 strobe1 ref_b sample
-+ k1 kb1 k2 kb2 k3 kb3 k4 kb4 xb1 yb1 cxb0 cxb1 cyb0 cyb1 clk_ctl vdd vss coarse_capture
++ k1 kb1 k2 kb2 k3 kb3 k4 kb4 xb1 yb1 cxb0 cxb1 cyb0 cyb1 clk_div vdd vss coarse_capture
+
+* Clock buffer of the control clock
+xclk clk_div clk_ctl vdd vss logic_buf
+xw_clk_div clk_div vss cparasitic c=4f
+
+* Pins that the logic's inputs load, from the kit's Liberty at typical: 2.8 fF a clock pin, 1.55 fF a data
+* pin, about 3 fF a gate input of the code arithmetic
+* 56 flip-flops on the control clock and 20 fF of clock wire
+xp_clk clk_ctl vss cparasitic c=177f
+* 14 capture flip-flops on each strobe, and the strobe 2 flag on strobe 2
+xp_strobe1 strobe1 vss cparasitic c=39f
+xp_strobe2 strobe2 vss cparasitic c=42f
+* The seven flip-flops of each upper lap count
+xp_xb1 xb1 vss cparasitic c=20f
+xp_yb1 yb1 vss cparasitic c=20f
+* Synchroniser inputs
+xp_run run vss cparasitic c=1.6f
+xp_hit hit vss cparasitic c=1.6f
+xp_halt halt vss cparasitic c=1.6f
+* Code arithmetic inputs
+xp_k1 k1 vss cparasitic c=3f
+xp_k2 k2 vss cparasitic c=3f
+xp_k3 k3 vss cparasitic c=3f
+xp_k4 k4 vss cparasitic c=3f
+xp_cxb0 cxb0 vss cparasitic c=3f
+xp_cxb1 cxb1 vss cparasitic c=3f
+xp_cyb0 cyb0 vss cparasitic c=3f
+xp_cyb1 cyb1 vss cparasitic c=3f
 xw_k1 k1 vss cparasitic c=4f
 xw_k2 k2 vss cparasitic c=4f
 xw_k3 k3 vss cparasitic c=4f

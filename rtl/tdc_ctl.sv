@@ -20,12 +20,16 @@ module tdc_ctl #(
   input  logic [3:0]  phase,
   input  logic [2:0]  laps,
   input  logic [2:0]  pattern,
+  input  logic        line_short,
 
   // To the analog core
   output logic        ring_rn,
   output logic        stop_clr,
   output logic        fine_clr,
   output logic        count_rn,
+  output logic [1:0]  band,
+  output logic        hold,
+  output logic        preset,
 
   // Results
   output logic [12:0] code0,
@@ -34,7 +38,8 @@ module tdc_ctl #(
   output logic        valid1,
   output logic        error0,
   output logic        error1,
-  output logic        busy
+  output logic        busy,
+  output logic        locked
 );
 
   typedef enum logic [3:0] {ARM, IDLE, WAIT_HIT, WAIT_FINE, STORE, CLEAR, REOPEN, WAIT_LOW, FINISH} state_t;
@@ -42,7 +47,7 @@ module tdc_ctl #(
   state_t      state;
   logic [3:0]  timer;
   logic [1:0]  hits;
-  logic        run_s, hit_s, halt_s, strobe2_s, range_over_s;
+  logic        run_s, hit_s, halt_s, strobe2_s, range_over_s, line_short_s;
   logic        strobe2_seen;
   logic [6:0]  x_count, x_s1, x_s2, y_count, y_s1, y_s2;
   logic [12:0] code;
@@ -63,6 +68,10 @@ module tdc_ctl #(
   tdc_sync sync_halt   (.clk, .rst_n, .d(halt),         .q(halt_s));
   tdc_sync sync_strobe (.clk, .rst_n, .d(strobe2_seen), .q(strobe2_s));
   tdc_sync sync_range  (.clk, .rst_n, .d(x_count[6]),   .q(range_over_s));
+  tdc_sync sync_short  (.clk, .rst_n, .d(line_short),   .q(line_short_s));
+
+  // Band of every ring and the loop's start
+  tdc_band band_search (.clk, .rst_n, .line_short(line_short_s), .band, .hold, .preset, .locked);
 
   tdc_code #(.N_OFFSET(N_OFFSET)) arithmetic (
     .phase, .x_low, .y_low, .x_s1, .x_s2, .y_s1, .y_s2, .laps, .pattern,
@@ -90,8 +99,8 @@ module tdc_ctl #(
     end else begin
       timer  <= timer + 4'd1;
       case (state)
-        // Release the clears and arm the START latch
-        ARM: begin
+        // Release the clears and arm the START latch once the loop is locked
+        ARM: if (locked) begin
           count_rn <= 1'b1;
           fine_clr <= 1'b0;
           stop_clr <= 1'b0;

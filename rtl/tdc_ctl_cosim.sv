@@ -7,13 +7,16 @@ module tdc_ctl_cosim #(
   // runs started the DLL with an empty replica line; from the settled loop conv_0p3 gives 24 against 24
   // with it. The input paths give -0.9 LSB of it (review_r5 at tt); the rest is not split further (the
   // residue sweep with the real rings, review_r3, reads no whole-LSB offset).
-  parameter int N_OFFSET = -5
+  parameter int N_OFFSET = -5,
+  // A whole-circuit bench starts the DLL at its lock in the band that its own search found, so the
+  // control's band search is taken as done with that band; -1 runs the search from reset
+  parameter int START_BAND = -1
 ) (
-  input  logic [0:22] din,
+  input  logic [0:23] din,
   // Two output words: ngspice's Icarus shim masks a port's bits in a 32-bit word and spins
   // forever on a wider one, so no port is wider than 32 bits
   output logic [0:16] dout_a,
-  output logic [0:17] dout_b
+  output logic [0:22] dout_b
 );
 
   tdc_ctl #(.N_OFFSET(N_OFFSET)) control (
@@ -21,11 +24,21 @@ module tdc_ctl_cosim #(
     .strobe1(din[5]), .strobe2(din[6]), .x_b1(din[7]), .y_b1(din[8]),
     .x_low({din[10], din[9]}), .y_low({din[12], din[11]}),
     .phase({din[16], din[15], din[14], din[13]}),
-    .laps({din[19], din[18], din[17]}), .pattern({din[22], din[21], din[20]}),
+    .laps({din[19], din[18], din[17]}), .pattern({din[22], din[21], din[20]}), .line_short(din[23]),
     .ring_rn(dout_a[0]), .stop_clr(dout_a[1]), .fine_clr(dout_a[2]), .count_rn(dout_a[3]),
     .code0(dout_a[4:16]),
     .code1(dout_b[0:12]),
-    .valid0(dout_b[13]), .valid1(dout_b[14]), .error0(dout_b[15]), .error1(dout_b[16]), .busy(dout_b[17])
+    .valid0(dout_b[13]), .valid1(dout_b[14]), .error0(dout_b[15]), .error1(dout_b[16]), .busy(dout_b[17]),
+    .band({dout_b[19], dout_b[18]}), .hold(dout_b[20]), .preset(dout_b[21]), .locked(dout_b[22])
   );
+
+  // Take the search as done
+  initial
+    if (START_BAND >= 0) begin
+      force control.band = 2'(START_BAND);
+      force control.hold = 1'b0;
+      force control.preset = 1'b0;
+      force control.locked = 1'b1;
+    end
 
 endmodule

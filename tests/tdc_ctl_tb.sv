@@ -15,6 +15,8 @@ module tdc_ctl_tb;
   logic [2:0]  laps = '0;
   logic [2:0]  pattern = '0;
   logic        ring_rn, stop_clr, fine_clr, count_rn;
+  logic [1:0]  band;
+  logic        hold, preset, locked, line_short;
   logic [12:0] code0, code1;
   logic        valid0, valid1, error0, error1, busy;
 
@@ -24,9 +26,12 @@ module tdc_ctl_tb;
 
   tdc_ctl #(.N_OFFSET(N_OFFSET)) dut (
     .clk, .rst_n, .run, .hit, .halt, .strobe1, .strobe2, .x_b1, .y_b1, .x_low, .y_low,
-    .phase, .laps, .pattern, .ring_rn, .stop_clr, .fine_clr, .count_rn,
-    .code0, .code1, .valid0, .valid1, .error0, .error1, .busy
+    .phase, .laps, .pattern, .line_short, .ring_rn, .stop_clr, .fine_clr, .count_rn, .band, .hold, .preset,
+    .code0, .code1, .valid0, .valid1, .error0, .error1, .busy, .locked
   );
+
+  // Replica line at vmid in each band: 300, 360, 420 and 480 ps, so the search must pick band 1
+  assign #5000 line_short = (band == 2'd0 || band == 2'd1);
 
   // Control clock, ref_clk / 4
   always #800 clk = ~clk;
@@ -161,8 +166,9 @@ module tdc_ctl_tb;
   endtask
 
   // Every output known after reset
-  logic [34:0] outputs;
-  assign outputs = {code0, code1, valid0, valid1, error0, error1, busy, ring_rn, stop_clr, fine_clr, count_rn};
+  logic [39:0] outputs;
+  assign outputs = {code0, code1, valid0, valid1, error0, error1, busy, ring_rn, stop_clr, fine_clr, count_rn,
+                    band, hold, preset, locked};
   int unknowns = 0;
   always @(posedge clk)
     if (rst_n && (^outputs === 1'bx)) unknowns++;
@@ -171,7 +177,17 @@ module tdc_ctl_tb;
 
   initial begin
     #3000 rst_n = 1'b1;
+
+    $display("band search and loop start");
+    #1000;
+    check("vctrl held while the band is searched", hold && !preset && !locked && !ring_rn);
+    wait (!hold);
+    check($sformatf("band %0d chosen", band), band == 2'd1);
+    check("vctrl preset to the band's short end", preset);
+    wait (locked);
+    check($sformatf("locked %0.1f ns after reset", $time / 1000.0), !hold && !preset && $time < 300000);
     #10000;
+    check("START latch armed once locked", ring_rn);
 
     $display("two hits, then a new range");
     fork pulse_start(); join_none

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/tdc_sync.sv", "rtl/tdc_lap.sv", "rtl/tdc_code.sv", "rtl/tdc_ctl.sv", "tests/tdc_ctl_tb.sv"]
+SOURCES = ["rtl/tdc_sync.sv", "rtl/tdc_lap.sv", "rtl/tdc_code.sv", "rtl/tdc_band.sv", "rtl/tdc_ctl.sv",
+           "tests/tdc_ctl_tb.sv"]
 
 
 def test_range_end_and_return_to_idle(tmp_path):
