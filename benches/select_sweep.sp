@@ -69,12 +69,14 @@ xcw8 ph3 vss cparasitic c=10f
 xcw9 ph4 vss cparasitic c=10f
 
 .tran 0.5p {tend} 0 0.5p
-.save v(ph1) v(ph2) v(ph3) v(ph4) v(p1) v(p2) v(p3) v(p4) v(sample) v(stop_s) v(k1) v(k2) v(k3) v(k4) v(fine_start) v(fine_stop) v(strobe1) v(clr)
+.save v(vdd) v(ph1) v(ph2) v(ph3) v(ph4) v(p1) v(p2) v(p3) v(p4) v(sample) v(stop_s) v(k1) v(k2) v(k3) v(k4) v(fine_start) v(fine_stop) v(strobe1) v(clr)
 
 .control
 run
+meas tran supply find v(vdd) at=50p
+let half = supply / 2
 echo "select_sweep: counting fine_stop edges"
-let fs = v(fine_stop) gt 0.6
+let fs = v(fine_stop) gt half
 let n = length(fs)
 let edges = 0
 let i = 1
@@ -87,15 +89,15 @@ end
 print edges
 
 echo "select_sweep: phase code from the samplers"
-meas tran ts when v(sample)=0.6 rise=1
+meas tran ts when v(sample)=$&half rise=1
 meas tran tk1 find v(k1) at=3.15n
 meas tran tk2 find v(k2) at=3.15n
 meas tran tk3 find v(k3) at=3.15n
 meas tran tk4 find v(k4) at=3.15n
-let b1 = tk1 gt 0.6
-let b2 = tk2 gt 0.6
-let b3 = tk3 gt 0.6
-let b4 = tk4 gt 0.6
+let b1 = tk1 gt half
+let b2 = tk2 gt half
+let b3 = tk3 gt half
+let b4 = tk4 gt half
 let c1 = b1 * (1 - b2)
 let c2 = b2 * (1 - b3)
 let c3 = b3 * (1 - b4)
@@ -105,23 +107,23 @@ print code
 
 echo "select_sweep: delays from the selected phase edge"
 let after = ts + 50p
-meas tran tr1 when v(ph1)=0.6 rise=1 td=$&after
-meas tran tr2 when v(ph2)=0.6 rise=1 td=$&after
-meas tran tr3 when v(ph3)=0.6 rise=1 td=$&after
-meas tran tr4 when v(ph4)=0.6 rise=1 td=$&after
-meas tran tfstart when v(fine_start)=0.6 rise=1
-meas tran tfstop when v(fine_stop)=0.6 rise=1
-meas tran tstrobe when v(strobe1)=0.6 rise=1
+meas tran tr1 when v(ph1)=$&half rise=1 td=$&after
+meas tran tr2 when v(ph2)=$&half rise=1 td=$&after
+meas tran tr3 when v(ph3)=$&half rise=1 td=$&after
+meas tran tr4 when v(ph4)=$&half rise=1 td=$&after
+meas tran tfstart when v(fine_start)=$&half rise=1
+meas tran tfstop when v(fine_stop)=$&half rise=1
+meas tran tstrobe when v(strobe1)=$&half rise=1
 let tr = c1 * tr3 + c2 * tr4 + c3 * tr1 + c4 * tr2
 let residue_ps = (tr - ts) * 1e12
 let rdelay_ps = (tfstop - tr) * 1e12
 let sdelay_ps = (tfstart - ts) * 1e12
 let path_error_ps = rdelay_ps - sdelay_ps
 let strobe_delay_ps = (tstrobe - tr) * 1e12
-meas tran tq1 when v(p1)=0.6 rise=1 td=$&tr
-meas tran tq2 when v(p2)=0.6 rise=1 td=$&tr
-meas tran tq3 when v(p3)=0.6 rise=1 td=$&tr
-meas tran tq4 when v(p4)=0.6 rise=1 td=$&tr
+meas tran tq1 when v(p1)=$&half rise=1 td=$&tr
+meas tran tq2 when v(p2)=$&half rise=1 td=$&tr
+meas tran tq3 when v(p3)=$&half rise=1 td=$&tr
+meas tran tq4 when v(p4)=$&half rise=1 td=$&tr
 let tq = c1 * tq3 + c2 * tq4 + c3 * tq1 + c4 * tq2
 let counted_to_strobe_ps = (tstrobe - tq) * 1e12
 print residue_ps rdelay_ps sdelay_ps path_error_ps strobe_delay_ps counted_to_strobe_ps
