@@ -2,6 +2,7 @@
 # Whole-circuit conversion bench
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -81,6 +82,15 @@ def loop_ic(corner, vlock):
     return "\n+ ".join(" ".join(points[index:index + 10]) for index in range(0, len(points), 10))
 
 
+def control_logic(corner, band):
+    """The conversion control for d_cosim, built into the run folder with the band that the bench's search found."""
+    sources = sorted(str(path) for path in (sim.ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise SystemExit("rtl/ holds no SystemVerilog")
+    subprocess.run(["iverilog", "-g2012", "-P", f"tdc_ctl_cosim.START_BAND={band}", "-o", str(corner.folder / "ctl.vvp"),
+                    *sources], check=True)
+
+
 def stop_wave(stops, vdd):
     """PWL points of the STOP pin source: 30 ps edges, 2 ns high, or half the time to the next STOP."""
     points = []
@@ -108,9 +118,6 @@ def main():
     stops = [START + args.interval * 1e-9]
     if args.second is not None:
         stops.append(stops[0] + args.second * 1e-9)
-    vvp = sim.ROOT / "build" / "ctl.vvp"
-    if not vvp.exists():
-        raise SystemExit(f"{vvp} is missing: run make first")
     if args.dead_time and len(stops) != 2:
         raise SystemExit("--dead-time needs --second")
     # A dropped STOP leaves hit 1 invalid, so that run goes on past the reopened gate and stops early only
@@ -118,10 +125,8 @@ def main():
     tstop = stops[0] + DEAD_TIME_RUN if args.dead_time else stops[-1] + SETTLE
     body = sim.deck_body("benches/conv.sp", {"tflop": f"{corner.flop_delay:.4g}",
                                               "tstart": f"{START:.4g}", "tstop": f"{tstop:.4g}"})
-    # ngspice lowers the case of sim_args, so the logic is linked into the run folder
-    link = corner.folder / "ctl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    # The logic in the run folder (ngspice lowers the case of sim_args), with its band search taken as done
+    control_logic(corner, band=0)
     body = body.replace("@stop_wave@", stop_wave(stops, corner.vdd)).replace("@vvp@", "./ctl.vvp")
     body = body.replace("@loop_ic@", loop_ic(corner, vlock))
     body = body.replace("@last_valid@", f"probe_valid{len(stops) - 1}").replace("@half_vdd@", f"{corner.vdd / 2:.4g}")

@@ -31,12 +31,15 @@ xcore start stop ref en ring_rn_l stop_clr_l fine_clr_l count_rn_l
 ain [clk_ctl rst_n run hit halt strobe1 strobe2 xb1 yb1 cxb0 cxb1 cyb0 cyb1 k1 k2 k3 k4 laps0 laps1 laps2 pat1 pat2 pat3]
 + [d_clk d_rst_n d_run d_hit d_halt d_strobe1 d_strobe2 d_xb1 d_yb1 d_xb0c d_xb1c d_yb0c d_yb1c d_k1 d_k2 d_k3 d_k4
 + d_laps0 d_laps1 d_laps2 d_pat1 d_pat2 d_pat3] to_logic
+* The band search's sign input is unused once the search is taken as done
+aline_short [vss_logic] [d_line_short] to_logic
+vss_logic vss_logic 0 0
 actl [d_clk d_rst_n d_run d_hit d_halt d_strobe1 d_strobe2 d_xb1 d_yb1 d_xb0c d_xb1c d_yb0c d_yb1c d_k1 d_k2 d_k3 d_k4
-+ d_laps0 d_laps1 d_laps2 d_pat1 d_pat2 d_pat3]
++ d_laps0 d_laps1 d_laps2 d_pat1 d_pat2 d_pat3 d_line_short]
 + [d_ring_rn d_stop_clr d_fine_clr d_count_rn
 + code0_12 code0_11 code0_10 code0_9 code0_8 code0_7 code0_6 code0_5 code0_4 code0_3 code0_2 code0_1 code0_0
 + code1_12 code1_11 code1_10 code1_9 code1_8 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
-+ valid0 valid1 error0 error1 busy] control
++ valid0 valid1 error0 error1 busy d_band0 d_band1 d_hold d_preset locked] control
 aout [d_ring_rn d_stop_clr d_fine_clr d_count_rn] [ring_rn_l stop_clr_l fine_clr_l count_rn_l] from_logic
 * The bench's own probe of the valid flags, so that the run ends once the last code is valid
 aprobe [valid0 valid1] [probe_valid0 probe_valid1] from_logic

@@ -25,7 +25,7 @@ xw6 fstart vss cparasitic c=5f
 xw7 fstop vss cparasitic c=5f
 
 * From here on as in fine_stage
-xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss vernier_core
+xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 f1c f2c f3c f4c vdd vss vernier_core
 xw8 ring_en vss cparasitic c=5f
 xflag1 s1 f1 flag1 vdd vss lead_flag
 xflag2 s2 f2 flag2 vdd vss lead_flag
@@ -39,7 +39,7 @@ xlead1 flag1 fclk1 lead1 leadb1 vdd vss sa_dff
 xlead2 flag2 fclk2 lead2 leadb2 vdd vss sa_dff
 xlead3 flag3 fclk3 lead3 leadb3 vdd vss sa_dff
 xlead4 flag4 fclk4 lead4 leadb4 vdd vss sa_dff
-xcnt f1 f2 f3 f4 lead1 lead2 lead3 lead4 clr laps0 laps1 laps2 pat1 pat2 pat3 halt ring_en strobe2
+xcnt f1c f2c f3c f4c lead1 lead2 lead3 lead4 clr laps0 laps1 laps2 pat1 pat2 pat3 halt ring_en strobe2
 + vdd vss fine_counter
 xbstop fstop strobe1 vdd vss logic_buf
 xbstart fstart hit vdd vss logic_buf

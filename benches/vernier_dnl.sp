@@ -17,7 +17,7 @@ rstart start_source fstart 100
 vstop stop_source 0 pwl(0 0 0.75n 0 0.78n {vdd})
 rstop stop_source fstop 100
 
-xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd 0 vernier_core
+xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 f1c f2c f3c f4c vdd 0 vernier_core
 
 .save v(s1) v(s2) v(s3) v(s4) v(f1) v(f2) v(f3) v(f4)
 .tran 0.5p {tstop} 0 0.5p

@@ -21,7 +21,7 @@ vstop stop_source 0 pwl(0 0 0.75n 0 0.775n {vdd})
 rstop stop_source fstop 100
 
 xline ref vctrl pref pfb vdd 0 replica_line
-xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd 0 vernier_core
+xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 f1c f2c f3c f4c vdd 0 vernier_core
 
 * Phase detector inputs and the lead flags' tap loads
 xpd_ref pref 0 cparasitic c=2f

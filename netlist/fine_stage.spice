@@ -25,7 +25,7 @@ xw6 fstart vss cparasitic c=5f
 xw7 fstop vss cparasitic c=5f
 
 * Vernier pair
-xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss vernier_core
+xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 f1c f2c f3c f4c vdd vss vernier_core
 xw8 ring_en vss cparasitic c=5f
 
 * Lead flags, read by samplers clocked through a gate matched to the flag's set path
@@ -42,8 +42,8 @@ xlead2 flag2 fclk2 lead2 leadb2 vdd vss sa_dff
 xlead3 flag3 fclk3 lead3 leadb3 vdd vss sa_dff
 xlead4 flag4 fclk4 lead4 leadb4 vdd vss sa_dff
 
-* Count laps and the catch-up pattern
-xcnt f1 f2 f3 f4 lead1 lead2 lead3 lead4 clr laps0 laps1 laps2 pat1 pat2 pat3 halt ring_en strobe2
+* Count laps and the catch-up pattern, from the second fast taps
+xcnt f1c f2c f3c f4c lead1 lead2 lead3 lead4 clr laps0 laps1 laps2 pat1 pat2 pat3 halt ring_en strobe2
 + vdd vss fine_counter
 
 * Buffer both one-shot outputs alike

@@ -1,6 +1,6 @@
 * Vernier ring pair
 
-.subckt vernier_core fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
+.subckt vernier_core fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 f1c f2c f3c f4c vdd vss
 
 * Start pulses from the fine START and STOP levels
 xstart_s fstart sbn vdd vss start_pulse
@@ -27,6 +27,17 @@ xtf1 fn1 f1 vdd vss tap_buffer
 xtf2 fn2 f2 vdd vss tap_buffer
 xtf3 fn3 f3 vdd vss tap_buffer
 xtf4 fn4 f4 vdd vss tap_buffer
+
+* Second tap buffers: the fast ones feed the counter, the slow ones are dummies, so that no node of either
+* ring carries more than the others and the replica line
+xts1c sn1 s1c vdd vss tap_buffer
+xts2c sn2 s2c vdd vss tap_buffer
+xts3c sn3 s3c vdd vss tap_buffer
+xts4c sn4 s4c vdd vss tap_buffer
+xtf1c fn1 f1c vdd vss tap_buffer
+xtf2c fn2 f2c vdd vss tap_buffer
+xtf3c fn3 f3c vdd vss tap_buffer
+xtf4c fn4 f4c vdd vss tap_buffer
 
 * Ring node wires, slow ring at nine eighths
 xw_s1 sn1 vss cparasitic c=2.25f
