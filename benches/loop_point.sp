@@ -2,7 +2,7 @@
 .param vlock=0.58
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 1n 0 1.1n {vdd})
-xbias en vbn vbp vbcn vbcp vref vdd 0 bias_gen
+xbias en vbn vbp vbcn vbcp vref vmid vdd 0 bias_gen
 xw1 vbn 0 cparasitic c=10f
 xw2 vbp 0 cparasitic c=10f
 xw3 vbcn 0 cparasitic c=6f
@@ -24,7 +24,6 @@ vctrl vctrl 0 {vlock}
 .meas tran vref find v(vref) at=40n
 .meas tran xbias__nr find v(xbias.nr) at=40n
 .meas tran xbias__st find v(xbias.st) at=40n
-.meas tran xbias__s1 find v(xbias.s1) at=40n
 .meas tran xbias__enb find v(xbias.enb) at=40n
 .meas tran xbias__xc1__1 find v(xbias.xc1.1) at=40n
 .meas tran xcp__sn find v(xcp.sn) at=40n

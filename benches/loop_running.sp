@@ -19,12 +19,13 @@ xin_ref ref ref_b vdd vss io_buf
 xw_ref ref_b vss cparasitic c=6f
 
 * The dll subcircuit's blocks
-xbias en vbn vbp vbcn vbcp vref vdd vss bias_gen
+xbias en vbn vbp vbcn vbcp vref vmid vdd vss bias_gen
 xstart en vctrl vdd vss dll_start
 xpfd pref pfb en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vg vbn vbp vdd vss charge_pump
 xota vref vg vctrl vbn vbp vbcn vbcp en vdd vss ota_fc
 xcf vctrl vg cap_cmim w=20u l=20u
+xcdec vctrl vss cap_cmim w=23u l=23u
 xline ref_b vctrl pref pfb vdd vss replica_line
 xw_up up vss cparasitic c=2f
 xw_upb upb vss cparasitic c=2f

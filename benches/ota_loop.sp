@@ -8,7 +8,7 @@ OTA loop gain in the integrator position
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
-Xbias en vbn vbp vbcn vbcp vref vdd vss bias_gen
+Xbias en vbn vbp vbcn vbcp vref vmid vdd vss bias_gen
 
 * OTA under test, loop broken at its inverting input
 Xota vref tin vctrl vbn vbp vbcn vbcp en vdd vss ota_fc

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en_src 0 PWL(0 0 1n 0 1.025n {vdd})
 Ren en_src en 100
-Xbias en vbn vbp vbcn vbcp vref vdd vss bias_gen
+Xbias en vbn vbp vbcn vbcp vref vmid vdd vss bias_gen
 
 * Edge drivers sized like the tap buffers
 .subckt edge_drive a y vdd vss

@@ -11,6 +11,7 @@ C {opin.sym} -400 -320 0 0 {name=p3 lab=vbp}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=vbcn}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=vbcp}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=vref}
+C {opin.sym} -400 -180 0 0 {name=p9 lab=vmid}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -89,24 +90,18 @@ C {lab_pin.sym} -20 600 0 0 {name=l48 lab=enb}
 C {lab_pin.sym} 20 630 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l50 lab=vss}
 T {holds the NMOS gates off while disabled} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP7 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=l51 lab=s1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP7 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l51 lab=st}
 C {lab_pin.sym} 380 600 0 0 {name=l52 lab=enb}
 C {lab_pin.sym} 420 570 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l54 lab=vdd}
-T {weak start-up pull-up} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP8 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 0 {name=l55 lab=st}
-C {lab_pin.sym} 780 600 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 820 570 0 0 {name=l57 lab=s1}
-C {lab_pin.sym} 820 600 0 0 {name=l58 lab=vdd}
-T {weak start-up pull-up} 860 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak start-up pull-up, well under MN7's pull once vbn is up, so st sits near vss and MN9 is off} 460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l59 lab=st}
 C {lab_pin.sym} 1180 600 0 0 {name=l60 lab=vbn}
 C {lab_pin.sym} 1220 630 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l62 lab=vss}
-T {clears the start-up once the core runs} 1260 540 0 0 0.2 0.2 {}
+T {clears st once the core runs, a long device like MN1 so that it conducts well at the running vbn} 1260 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l63 lab=st}
 C {lab_pin.sym} 1580 600 0 0 {name=l64 lab=enb}
@@ -131,3 +126,15 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 s
 C {lab_pin.sym} 800 870 0 0 {name=l75 lab=vref}
 C {lab_pin.sym} 800 930 0 0 {name=l76 lab=vss}
 T {filters the divider} 860 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=R4 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 0 1230 0 0 {name=l78 lab=vmid}
+T {hold-voltage divider, apart from vref so the hold switch cannot pull the OTA's input} 60 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=R5 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l79 lab=vmid}
+C {lab_pin.sym} 400 1230 0 0 {name=l80 lab=vss}
+T {as R4} 460 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l81 lab=vmid}
+C {lab_pin.sym} 800 1230 0 0 {name=l82 lab=vss}
+T {holds vmid while the hold switch settles vctrl} 860 1140 0 0 0.2 0.2 {}

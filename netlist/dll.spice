@@ -3,7 +3,7 @@
 .subckt dll ref en vctrl pref pfb vdd vss
 
 * Bias and preset
-xbias en vbn vbp vbcn vbcp vref vdd vss bias_gen
+xbias en vbn vbp vbcn vbcp vref vmid vdd vss bias_gen
 xstart en vctrl vdd vss dll_start
 
 * Detector and pump
@@ -13,6 +13,10 @@ xcp up upb dn dnb vg vbn vbp vdd vss charge_pump
 * Integrator, vg is its virtual ground
 xota vref vg vctrl vbn vbp vbcn vbcp en vdd vss ota_fc
 xcf vctrl vg cap_cmim w=20u l=20u
+
+* Stiff tuning node
+* 0.8 pF keeps gm / C_dec above four times the loop's unity-gain frequency at the line's highest gain.
+xcdec vctrl vss cap_cmim w=23u l=23u
 
 * Replica line
 xline ref vctrl pref pfb vdd vss replica_line
