@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # DLL response to a reference period step at lock
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -36,6 +37,9 @@ def deck(corner, vlock, initial, run, wave, held):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--after", type=float, default=AFTER * 1e9, help="run after the step, ns")
+    run_after = parser.parse_args().after * 1e-9
     corner = sim.Corner()
 
     # Locked control voltage on the replica line
@@ -63,34 +67,31 @@ def main():
     # Free from there, the period stepped by STEP after BEFORE
     # The held run ends at the phase where this one starts, a whole number of periods before
     step_at = first + round((BEFORE - first) / PERIOD) * PERIOD
-    wave = reference_wave(corner.vdd, first, step_at, BEFORE + AFTER)
-    run = "\n".join([f".tran 0.5p {BEFORE + AFTER:.4e} 0 0.5p", ".save v(pref) v(pfb) v(vctrl)",
+    wave = reference_wave(corner.vdd, first, step_at, BEFORE + run_after)
+    run = "\n".join([f".tran 0.5p {BEFORE + run_after:.4e} 0 0.5p", ".save v(pref) v(pfb) v(vctrl)",
                      ".control", "run", "wrdata dll_step.txt v(pref) v(pfb) v(vctrl)", ".endc"])
     sim.run(corner, "step", deck(corner, vlock, initial, run, wave, False), minutes=90)
     time, (ref, fb, vctrl) = sim.read_wrdata(corner.folder / "dll_step.txt", 3)
 
     # Each feedback edge against the next reference edge, as the detector pairs them
     launch, delay = dll.line_delays(time, ref, fb, corner.vdd / 2)
-    error = launch[:-1] + delay[:-1] - launch[1:]
-    launch = launch[:-1]
+    launch, error = dll.detector_errors(launch, delay)
     before = error[launch < step_at - PERIOD]
-    after = error[launch >= step_at]
-    launches = launch[launch >= step_at]
-    if before.size < 3 or after.size < 10:
-        raise SystemExit(f"the run gave {before.size} pulses before the step and {after.size} after it")
-    print(f"error_before_ps = {float(np.mean(np.abs(before))) * 1e12:.3f}")
+    if before.size < 3:
+        raise SystemExit(f"the run gave {before.size} pulses before the step")
+    # The loop's own static error before the step, and its drift there
+    baseline = float(np.mean(before))
+    print(f"error_before_ps = {baseline * 1e12:.3f}")
+    print(f"drift_before_ps = {float(before[-1] - before[0]) * 1e12:.3f}")
 
-    # The error starts at -STEP and must approach zero without crossing far above it
-    overshoot = max(0.0, float(np.max(after))) / STEP * 100
+    # From the baseline less STEP back towards it
+    overshoot, settled, final = dll.step_response(launch, error, step_at, STEP, SETTLED, baseline)
     print(f"overshoot_pct = {overshoot:.2f}")
-    outside = np.nonzero(np.abs(after) > SETTLED)[0]
-    if outside.size and outside[-1] + 1 >= after.size:
-        print(f"the loop was not within {SETTLED * 1e12:.0f} ps of the new period when the run ended "
-              f"({float(after[-1]) * 1e12:.2f} ps at {float(launches[-1] - step_at) * 1e9:.1f} ns)")
+    if settled is None:
+        print(f"the loop was not back within {SETTLED * 1e12:.0f} ps of its error before the step when the run ended")
     else:
-        settled_at = launches[outside[-1] + 1] if outside.size else launches[0]
-        print(f"settle_ns = {float(settled_at - step_at) * 1e9:.2f}")
-    print(f"final_error_ps = {float(np.mean(after[-10:])) * 1e12:.3f}")
+        print(f"settle_ns = {settled * 1e9:.2f}")
+    print(f"final_error_ps = {final * 1e12:.3f}")
     last = time >= time[-1] - 4e-9
     print(f"vctrl_ripple_mv = {float(np.ptp(vctrl[last])) * 1e3:.3f}")
 

@@ -81,7 +81,7 @@ def deck(vdd):
             f"Xw_dn_{tag} dn_{tag} vss cparasitic c=2f",
             f"Xw_dnb_{tag} dnb_{tag} vss cparasitic c=2f",
             f"Xw_vg_{tag} vg_{tag} vss cparasitic c=4f",
-            f".ic v(vc_{tag})=0.6",
+            f".ic v(vc_{tag})={{vdd/2}} v(vg_{tag})={{vdd/2}}",
         ]
         saves.append(f"i(Vm_{tag})")
     for signal in ("up", "dn"):

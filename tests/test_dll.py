@@ -79,3 +79,36 @@ def test_second_pulse_inside_a_period_is_counted():
 def test_no_pulse_gives_zero():
     time = np.arange(0, 1e-9, 1e-12)
     assert dll.pulses_per_period(time, np.zeros_like(time), 0.6, 400e-12) == 0
+
+
+def test_detector_errors_pair_each_output_with_the_next_input():
+    launch = np.array([0.0, 400e-12, 820e-12, 1240e-12])
+    delay = np.array([400e-12, 400e-12, 415e-12, 420e-12])
+    starts, errors = dll.detector_errors(launch, delay)
+    assert starts == pytest.approx(launch[:-1])
+    assert errors == pytest.approx([0.0, -20e-12, -5e-12], abs=1e-15)
+
+
+def test_step_response_reads_overshoot_settling_and_final_error():
+    launch = np.arange(0, 40e-9, 0.4e-9)
+    error = np.where(launch < 2e-9, 0.0, -20e-12 * np.exp(-(launch - 2e-9) / 3e-9) * np.cos((launch - 2e-9) / 2e-9))
+    overshoot, settled, final = dll.step_response(launch, error, 2e-9, 20e-12, 1e-12)
+    assert overshoot == pytest.approx(100 * np.max(error) / 20e-12, rel=1e-6)
+    assert overshoot > 0
+    assert 2e-9 < settled < 20e-9
+    assert abs(final) < 1e-12
+
+
+def test_step_response_without_settling_gives_none():
+    launch = np.arange(0, 10e-9, 0.4e-9)
+    error = np.where(launch < 2e-9, 0.0, -20e-12)
+    overshoot, settled, final = dll.step_response(launch, error, 2e-9, 20e-12, 1e-12)
+    assert overshoot == 0 and settled is None and final == pytest.approx(-20e-12)
+
+
+def test_step_response_is_read_against_the_static_error():
+    launch = np.arange(0, 20e-9, 0.4e-9)
+    error = np.where(launch < 2e-9, 3e-12, 3e-12 - 20e-12 * np.exp(-(launch - 2e-9) / 2e-9))
+    overshoot, settled, final = dll.step_response(launch, error, 2e-9, 20e-12, 1e-12, baseline=3e-12)
+    assert overshoot == 0
+    assert final == pytest.approx(3e-12, abs=1e-13)

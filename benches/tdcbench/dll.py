@@ -50,3 +50,31 @@ def pulses_per_period(time, wave, level, period):
         return int(rises.size)
     counts, _ = np.histogram(rises, bins)
     return int(counts.max())
+
+
+def detector_errors(launch, delay):
+    """Each output edge against the next input edge, as the detector pairs them, with the launch it belongs to."""
+    launch, delay = np.asarray(launch), np.asarray(delay)
+    if launch.size < 2:
+        raise ValueError("fewer than two pulses")
+    return launch[:-1], launch[:-1] + delay[:-1] - launch[1:]
+
+
+def step_response(launch, error, step_at, step, tolerance, baseline=0.0):
+    """Overshoot in percent of step, the time from step_at after which the error stays within tolerance
+    (None when the run ends outside it) and the mean of the last ten errors, for pulses launched from step_at.
+
+    The error starts near baseline - step and must approach baseline, the loop's own static error, so the
+    overshoot is its largest excursion above baseline."""
+    launch, error = np.asarray(launch), np.asarray(error) - baseline
+    after = launch >= step_at
+    times, errors = launch[after], error[after]
+    if errors.size < 10:
+        raise ValueError(f"only {errors.size} pulses after the step")
+    overshoot = max(0.0, float(np.max(errors))) / step * 100
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    if outside.size and outside[-1] + 1 >= errors.size:
+        settled = None
+    else:
+        settled = float((times[outside[-1] + 1] if outside.size else times[0]) - step_at)
+    return overshoot, settled, float(np.mean(errors[-10:])) + baseline
