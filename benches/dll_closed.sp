@@ -23,13 +23,10 @@ Xw_ref ref vss cparasitic c=6f
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+25p} {vdd})
 Ren en_src en 100
 
-* Loop under test, with the rings' low-pass on vctrl
+* Loop under test, the rings on vctrl itself as the gate and switch capacitance of sixteen elements
 Xdll ref en vctrl pref pfb vdd vss dll
-* The rings' low-pass as in the core: rings' gates and route behind it
-Xrf vctrl vctrl_r vss rhigh w=0.5u l=2u m=1 b=0
-Xcr vctrl_r vss cap_cmim w=36u l=36u m=1
-Xring vctrl_r vss cap_cmim w=13u l=13u
-Xw_vctrl_r vctrl_r vss cparasitic c=30f
+Xring vctrl vss cap_cmim w=13u l=13u
+Xw_ring_route vctrl vss cparasitic c=30f
 
 * Start with every line node low
 * The replica line has no clear input, so its power-up state is set here.
