@@ -13,14 +13,12 @@ Xbias en vbn vbp vbcn vbcp vref vmid vdd vss bias_gen
 * OTA under test, loop broken at its inverting input
 Xota vref tin vctrl vbn vbp vbcn vbcp en vdd vss ota_fc
 
-* Loads on vctrl: replica line at rest, the rings' low-pass
+* Loads on vctrl: replica line at rest, the decoupling capacitor and the rings on the same node
 Vref_line ref_line vss 0
 Xline ref_line vctrl pref pfb vdd vss replica_line
-* The rings' low-pass as in the core: rings' gates and route behind it
-Xrf vctrl vctrl_r vss rhigh w=0.5u l=2u m=1 b=0
-Xcr vctrl_r vss cap_cmim w=36u l=36u m=1
-Xring vctrl_r vss cap_cmim w=13u l=13u
-Xw_vctrl_r vctrl_r vss cparasitic c=30f
+Xcdec vctrl vss cap_cmim w=23u l=23u
+Xring vctrl vss cap_cmim w=13u l=13u
+Xw_ring_route vctrl vss cparasitic c=30f
 Xw_vctrl vctrl vss cparasitic c=20f
 
 * Feedback side: loop capacitor, idle pump and the input of an OTA copy
