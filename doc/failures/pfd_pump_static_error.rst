@@ -5,7 +5,10 @@ With the detector of 22 MOSFETs and the pump of the second cut, the sweep (``pfd
 at zero phase error at every corner, so the loop settles where the feedback edge leads. The net charge crosses
 zero at about -55 ps at tt, -80 ps at ss_hot and -65 ps at ff_cold. At tt the charge is -0.86 fC a period at
 zero error against a slope of about 14.5 fC/ns. ``dll_step`` at tt shows the same: from the replica line's
-lock the closed loop moved towards a 47 ps lead within 40 ns.
+lock the closed loop moved towards a 47 ps lead within 40 ns. ``dll_closed`` at tt came down from the preset
+without overshoot and settled with the line 41.4 ps short of the period (vctrl 0.667 V, 9.5 mV of ripple).
+The pump bench reads the UP and DN charges of one pulse each as 2.02 and 0.57 fC at tt and 3.82 and 2.14 fC
+at ss_hot, with the virtual ground 50 mV and 180 mV below vref because the integrator keeps ramping.
 
 The pump's idle current at the virtual ground is 0.5 nA, its dump node sits 21 mV from vg and its servo
 holds, so the excess comes from the switching. Two causes were found:
