@@ -10,8 +10,8 @@ module tdc_code #(
   input  logic [6:0]  x_s2,
   input  logic [6:0]  y_s1,
   input  logic [6:0]  y_s2,
-  input  logic [2:0]  laps,
-  input  logic [2:0]  pattern,
+  input  logic [2:0]  laps,       // fast laps completed before the first fast grant
+  input  logic [1:0]  stage,      // stage of that grant, less one
   output logic [12:0] code,
   output logic        past_range,
   output logic        error
@@ -61,7 +61,8 @@ module tdc_code #(
       default: lap = y_full;
     endcase
 
-  assign n = {laps, 2'b00} + 5'(pattern[0]) + 5'(pattern[1]) + 5'(pattern[2]);
+  // Fine count n = 4 L + i - 1
+  assign n = {laps, 2'b00} + 5'(stage);
 
   // code = 8 (4 m + j) - n - N_offset, with a ninth lap bit so that a hit past the range shows
   assign full = $signed({2'b00, lap, 5'b00000}) + $signed({10'd0, j, 3'b000}) - $signed({11'd0, n}) - 16'(N_OFFSET);
