@@ -1,6 +1,6 @@
 * Vernier ring pair
 
-.subckt vernier_core fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
+.subckt vernier_core fstart fstop ring_en clr vctrl lead1 lead2 lead3 lead4 f4c vdd vss
 
 * Start pulses from the fine START and STOP levels
 xstart_s fstart sbn vdd vss start_pulse
@@ -18,7 +18,7 @@ xf2 fn1 vdd vdd fn3 clr fn2 vctrl vdd vss coarse_element
 xf3 fn2 vdd vdd fn4 clr fn3 vctrl vdd vss coarse_element
 xf4 fn3 vdd vdd fn1 clr fn4 vctrl vdd vss coarse_element
 
-* Tap buffers
+* Tap buffers, two on every node
 xts1 sn1 s1 vdd vss tap_buffer
 xts2 sn2 s2 vdd vss tap_buffer
 xts3 sn3 s3 vdd vss tap_buffer
@@ -27,6 +27,53 @@ xtf1 fn1 f1 vdd vss tap_buffer
 xtf2 fn2 f2 vdd vss tap_buffer
 xtf3 fn3 f3 vdd vss tap_buffer
 xtf4 fn4 f4 vdd vss tap_buffer
+xts1c sn1 s1c vdd vss tap_buffer
+xts2c sn2 s2c vdd vss tap_buffer
+xts3c sn3 s3c vdd vss tap_buffer
+xts4c sn4 s4c vdd vss tap_buffer
+xtf1c fn1 f1c vdd vss tap_buffer
+xtf2c fn2 f2c vdd vss tap_buffer
+xtf3c fn3 f3c vdd vss tap_buffer
+xtf4c fn4 f4c vdd vss tap_buffer
+
+* Lead arbiters, each cleared by the next fast node
+xarb1 s1 f1 f2c lead1 vdd vss lead_arbiter
+xarb2 s2 f2 f3c lead2 vdd vss lead_arbiter
+xarb3 s3 f3 f4c lead3 vdd vss lead_arbiter
+xarb4 s4 f4 f1c lead4 vdd vss lead_arbiter
+
+* Tap wires, and on every second tap but f4c a dummy for the counter's clock pin
+xwt_s1 s1 vss cparasitic c=3f
+xwt_s2 s2 vss cparasitic c=3f
+xwt_s3 s3 vss cparasitic c=3f
+xwt_s4 s4 vss cparasitic c=3f
+xwt_f1 f1 vss cparasitic c=3f
+xwt_f2 f2 vss cparasitic c=3f
+xwt_f3 f3 vss cparasitic c=3f
+xwt_f4 f4 vss cparasitic c=3f
+xwt_s1c s1c vss cparasitic c=3f
+xwt_s2c s2c vss cparasitic c=3f
+xwt_s3c s3c vss cparasitic c=3f
+xwt_s4c s4c vss cparasitic c=3f
+xwt_f1c f1c vss cparasitic c=3f
+xwt_f2c f2c vss cparasitic c=3f
+xwt_f3c f3c vss cparasitic c=3f
+xwt_f4c f4c vss cparasitic c=3f
+xdt_f1c f1c vss cparasitic c=2f
+xdt_f2c f2c vss cparasitic c=2f
+xdt_f3c f3c vss cparasitic c=2f
+
+* The slow second taps drive no clear, so they carry the clear input and the clock pin
+xdt_s1c s1c vss cparasitic c=3.5f
+xdt_s2c s2c vss cparasitic c=3.5f
+xdt_s3c s3c vss cparasitic c=3.5f
+xdt_s4c s4c vss cparasitic c=3.5f
+
+* Arbiter outputs to the counter
+xwt_l1 lead1 vss cparasitic c=5f
+xwt_l2 lead2 vss cparasitic c=5f
+xwt_l3 lead3 vss cparasitic c=5f
+xwt_l4 lead4 vss cparasitic c=5f
 
 * Ring node wires, slow ring at nine eighths
 xw_s1 sn1 vss cparasitic c=2.25f
