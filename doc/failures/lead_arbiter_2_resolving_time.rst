@@ -25,6 +25,15 @@ node below vdd (the clear has 100 ps), so the next pass favours the slow side. T
 cross-coupled PMOS, 2 um clears, 1 um filter) gave -6.7 ps at tt for the same reason, and 2.5 um
 cross-coupled NMOS at the foot, 3 um clears and a 0.5 um filter brought it to -2.4 ps.
 
+In the Vernier core at tt the same arbiters do better than in lead_stage. The residue sweep (review_r3,
+locked vctrl 0.581 V) reads n within 0.8 LSB of r / 12.5 ps at all 65 residues, and the runs 1 ps either
+side of each of the 14 stage boundaries fall on the right side in all four stages. The bench drives the
+taps from 25 ps ramps, and its decision point counts a grant only within 300 ps of the fast node, so it is
+the harsher of the two. The cause of the difference is not yet known. At ff_cold (vctrl fixed at 0.30 V,
+a 388 ps lap) the six boundaries checked are decided correctly 1 ps either side. At ss_hot (vctrl fixed at
+0.78 V, where the rings run far slower than 400 ps) both runs next to each of the six boundaries read the
+same n, so there the decision point lies more than 1 ps from zero, as lead_stage shows.
+
 Within one lap a stage must decide, hand the grant to the counter and be cleared before its next pass,
 and the tap pulse (about 185 ps at tt, 250 ps at ss_hot) decides when a clear is safe. The next attempt
 should set edge flags that do not follow the tap level, so that the clear can come one element before
