@@ -9,12 +9,12 @@ C {ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ab}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {small, the ring node's falling edge is not timed} 45 45 0 0 0.2 0.2 {}
+T {resets the output within the phase pulse. At 0.5 um the output stopped at 0.4 V between pulses at ss_hot} 45 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l5 lab=ab}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=a}

@@ -4,142 +4,161 @@ K {}
 V {}
 S {}
 E {}
-T {Vernier slow element} -500 -520 0 0 0.5 0.5 {}
-T {b is active low: the start pulse fires the injection PMOS on y. Tie b to vdd where it is unused.} -500 -460 0 0 0.25 0.25 {}
-T {rst drives the reset NMOS directly. A two-inverter delay in front of it lengthened both reset edges to 80 to 90 ps, and the element then missed its next set.} -500 -430 0 0 0.25 0.25 {}
-C {ipin.sym} -500 -300 0 0 {name=p1 lab=a}
-C {ipin.sym} -500 -260 0 0 {name=p2 lab=b}
-C {ipin.sym} -500 -220 0 0 {name=p3 lab=sel}
-C {ipin.sym} -500 -180 0 0 {name=p4 lab=rst}
-C {ipin.sym} -500 -140 0 0 {name=p5 lab=clr}
-C {opin.sym} -500 -100 0 0 {name=p6 lab=y}
-C {ipin.sym} -500 -60 0 0 {name=p7 lab=vctrl}
-C {iopin.sym} -500 -20 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -500 20 0 0 {name=p9 lab=vss}
-T {loop mux, NAND of a, sel and yk} -20 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=Mpa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -280 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=a}
-C {lab_pin.sym} 20 -220 0 0 {name=l3 lab=m}
-C {lab_pin.sym} 20 -250 0 0 {name=l4 lab=vdd}
-T {holds m between pulses} -20 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=Mps l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 180 -250 0 0 {name=l6 lab=sel}
-C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=m}
-C {lab_pin.sym} 220 -250 0 0 {name=l8 lab=vdd}
-T {minimum, static input} 180 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=Mpk l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -280 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 -250 0 0 {name=l10 lab=yk}
-C {lab_pin.sym} 420 -220 0 0 {name=l11 lab=m}
-C {lab_pin.sym} 420 -250 0 0 {name=l12 lab=vdd}
-T {restores m once y is set, kept small for the drain load on m} 380 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mna l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 0 {name=l13 lab=m}
-C {lab_pin.sym} 180 100 0 0 {name=l14 lab=a}
-C {lab_pin.sym} 220 130 0 0 {name=l15 lab=s1}
-C {lab_pin.sym} 220 100 0 0 {name=l16 lab=vss}
-T {timed input next to m, the 3 um stack sets the untuned fall} 250 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mns l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 220 0 0 {name=l17 lab=s1}
-C {lab_pin.sym} 180 250 0 0 {name=l18 lab=sel}
-C {lab_pin.sym} 220 280 0 0 {name=l19 lab=s2}
-C {lab_pin.sym} 220 250 0 0 {name=l20 lab=vss}
-T {loop enable, as wide as the stack} 250 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mnk l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=l21 lab=s2}
-C {lab_pin.sym} 180 400 0 0 {name=l22 lab=yk}
-C {lab_pin.sym} 220 430 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 220 400 0 0 {name=l24 lab=vss}
-T {opens the stack once y is set} 250 400 0 0 0.2 0.2 {}
-T {tuning on m} 630 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mt l=0.13u w=11.25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 70 0 0 {name=l25 lab=t}
-C {lab_pin.sym} 680 100 0 0 {name=l26 lab=vctrl}
-C {lab_pin.sym} 720 130 0 0 {name=l27 lab=m}
-C {lab_pin.sym} 720 100 0 0 {name=l28 lab=vdd}
-T {nine eighths of the fast element's switch} 750 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=Ct model=cap_cmim w=2u l=2u m=9 spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=l29 lab=t}
-C {lab_pin.sym} 700 330 0 0 {name=l30 lab=vss}
-T {nine 6 fF units, one more than the fast element} 750 300 0 0 0.2 0.2 {}
-T {latch on y} 1030 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=Mop l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -280 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1080 -250 0 0 {name=l32 lab=m}
-C {lab_pin.sym} 1120 -220 0 0 {name=l33 lab=y}
-C {lab_pin.sym} 1120 -250 0 0 {name=l34 lab=vdd}
-T {sets y, second skewed stage} 1080 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -250 0 0 {name=Minj l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 -280 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1330 -250 0 0 {name=l36 lab=b}
-C {lab_pin.sym} 1370 -220 0 0 {name=l37 lab=y}
-C {lab_pin.sym} 1370 -250 0 0 {name=l38 lab=vdd}
-T {injection, lifts y past the yk trip within the start pulse} 1330 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=Mr l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 70 0 0 {name=l39 lab=y}
-C {lab_pin.sym} 1080 100 0 0 {name=l40 lab=rst}
-C {lab_pin.sym} 1120 130 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 1120 100 0 0 {name=l42 lab=vss}
-T {reset, t_r about 50 ps at tt and 32 ps at ff_cold, where 30 ps is the least} 1080 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 100 0 0 {name=Mclr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 70 0 0 {name=l43 lab=y}
-C {lab_pin.sym} 1330 100 0 0 {name=l44 lab=clr}
-C {lab_pin.sym} 1370 130 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1370 100 0 0 {name=l46 lab=vss}
-T {clear, only while stopped} 1330 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -250 0 0 {name=Pi l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1670 -280 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1630 -250 0 0 {name=l48 lab=y}
-C {lab_pin.sym} 1670 -220 0 0 {name=l49 lab=yk}
-C {lab_pin.sym} 1670 -250 0 0 {name=l50 lab=vdd}
-T {yk, as in the fast element} 1630 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=Ni l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 70 0 0 {name=l51 lab=yk}
-C {lab_pin.sym} 1630 100 0 0 {name=l52 lab=y}
-C {lab_pin.sym} 1670 130 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 1670 100 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -250 0 0 {name=Pk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -280 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1880 -250 0 0 {name=l56 lab=yk}
-C {lab_pin.sym} 1920 -220 0 0 {name=l57 lab=y}
-C {lab_pin.sym} 1920 -250 0 0 {name=l58 lab=vdd}
-T {keeper, finishes an injected edge} 1880 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=Nk l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 70 0 0 {name=l59 lab=y}
-C {lab_pin.sym} 1880 100 0 0 {name=l60 lab=yk}
-C {lab_pin.sym} 1920 130 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 1920 100 0 0 {name=l62 lab=vss}
-T {weak, loses to the set} 1880 160 0 0 0.2 0.2 {}
-T {dummies, one eighth of the fixed load on m and y} 2130 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=Dmg l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Vernier slow element} -500 -560 0 0 0.5 0.5 {}
+T {b is active high: a pulse on b pulls m low through the injection NMOS and yk. Tie b to vss where it is unused.} -500 -500 0 0 0.25 0.25 {}
+T {rst drives the reset NMOS directly, so t_r is the fall of y alone. A two-inverter delay in front of it made the reset 150 ps long at ss_hot.} -500 -470 0 0 0.25 0.25 {}
+T {Every capacitance of the leading edge is nine eighths of the coarse element: switch fingers, band units and their switches, and dummies on m and y.} -500 -440 0 0 0.25 0.25 {}
+C {ipin.sym} -500 -340 0 0 {name=p1 lab=a}
+C {ipin.sym} -500 -300 0 0 {name=p2 lab=b}
+C {ipin.sym} -500 -260 0 0 {name=p3 lab=rst}
+C {ipin.sym} -500 -220 0 0 {name=p4 lab=clr}
+C {opin.sym} -500 -180 0 0 {name=p5 lab=y}
+C {ipin.sym} -500 -140 0 0 {name=p6 lab=vctrl}
+C {ipin.sym} -500 -100 0 0 {name=p7 lab=band1}
+C {ipin.sym} -500 -60 0 0 {name=p8 lab=band0}
+C {iopin.sym} -500 -20 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -500 20 0 0 {name=p10 lab=vss}
+T {mux, a or b in series with yk} -20 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=Pk l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 -250 0 0 {name=l2 lab=yk}
+C {lab_pin.sym} 220 -220 0 0 {name=l3 lab=m}
+C {lab_pin.sym} 220 -250 0 0 {name=l4 lab=vdd}
+T {restores m once y is set. Narrower ones left m at 0.1 V when the reset came at ss_hot, and the output PMOS then held y up against it.} 250 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Na l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l5 lab=m}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 20 130 0 0 {name=l7 lab=s}
+C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
+T {timed input next to m, 3.5 um sets the untuned fall} 50 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Nb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 70 0 0 {name=l9 lab=m}
+C {lab_pin.sym} 180 100 0 0 {name=l10 lab=b}
+C {lab_pin.sym} 220 130 0 0 {name=l11 lab=s}
+C {lab_pin.sym} 220 100 0 0 {name=l12 lab=vss}
+T {injection, small for its drain on m} 250 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Nk l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l13 lab=s}
+C {lab_pin.sym} -20 250 0 0 {name=l14 lab=yk}
+C {lab_pin.sym} 20 280 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=l16 lab=vss}
+T {opens the stack once y is set} 50 250 0 0 0.2 0.2 {}
+T {tuning on m} 580 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mt l=0.13u w=13.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l17 lab=t}
+C {lab_pin.sym} 580 100 0 0 {name=l18 lab=vctrl}
+C {lab_pin.sym} 620 130 0 0 {name=l19 lab=m}
+C {lab_pin.sym} 620 100 0 0 {name=l20 lab=vdd}
+T {analog switch, nine 1.5 um fingers where the coarse element has eight} 650 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=Pre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -280 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 580 -250 0 0 {name=l22 lab=a}
+C {lab_pin.sym} 620 -220 0 0 {name=l23 lab=t}
+C {lab_pin.sym} 620 -250 0 0 {name=l24 lab=vdd}
+T {holds t at vdd while the ring is stopped, small for its gate on the previous phase} 650 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -250 0 0 {name=Pr l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 -280 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 830 -250 0 0 {name=l26 lab=ykd}
+C {lab_pin.sym} 870 -220 0 0 {name=l27 lab=t}
+C {lab_pin.sym} 870 -250 0 0 {name=l28 lab=vdd}
+T {recharges t while y is high, gated from yk through two inverters so that its gate does not slow yk} 900 -200 0 0 0.2 0.2 {}
+T {band bank on t} 830 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 850 300 0 0 {name=Cb0 model=cap_cmim w=10.125u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 850 270 0 0 {name=l29 lab=t}
+C {lab_pin.sym} 850 330 0 0 {name=l30 lab=c0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 450 0 0 {name=S0 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 420 0 0 {name=l31 lab=c0}
+C {lab_pin.sym} 830 450 0 0 {name=l32 lab=band0}
+C {lab_pin.sym} 870 480 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 870 450 0 0 {name=l34 lab=vss}
+T {nine eighths of the coarse element's switch} 900 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=Cb1a model=cap_cmim w=10.125u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 270 0 0 {name=l35 lab=t}
+C {lab_pin.sym} 1100 330 0 0 {name=l36 lab=c1}
+C {sg13g2_pr/cap_cmim.sym} 1250 300 0 0 {name=Cb1b model=cap_cmim w=10.125u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 270 0 0 {name=l37 lab=t}
+C {lab_pin.sym} 1250 330 0 0 {name=l38 lab=c1}
+T {separate units, one mismatch draw each} 1100 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=S1 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 420 0 0 {name=l39 lab=c1}
+C {lab_pin.sym} 1080 450 0 0 {name=l40 lab=band1}
+C {lab_pin.sym} 1120 480 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1120 450 0 0 {name=l42 lab=vss}
+T {twice S0} 1150 480 0 0 0.2 0.2 {}
+T {latch on y} 1430 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -250 0 0 {name=Po l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 -280 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1430 -250 0 0 {name=l44 lab=m}
+C {lab_pin.sym} 1470 -220 0 0 {name=l45 lab=y}
+C {lab_pin.sym} 1470 -250 0 0 {name=l46 lab=vdd}
+T {sets y, second skewed stage} 1500 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 100 0 0 {name=Nr l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 70 0 0 {name=l47 lab=y}
+C {lab_pin.sym} 1430 100 0 0 {name=l48 lab=rst}
+C {lab_pin.sym} 1470 130 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1470 100 0 0 {name=l50 lab=vss}
+T {reset, t_r 31 ps at ff_cold, 52 at tt and 80 at ss_hot} 1500 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=Nc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 0 {name=l51 lab=y}
+C {lab_pin.sym} 1680 100 0 0 {name=l52 lab=clr}
+C {lab_pin.sym} 1720 130 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1720 100 0 0 {name=l54 lab=vss}
+T {clear, holds a stopped ring and wins against the keeper} 1750 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -250 0 0 {name=Pi l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 -280 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1930 -250 0 0 {name=l56 lab=y}
+C {lab_pin.sym} 1970 -220 0 0 {name=l57 lab=yk}
+C {lab_pin.sym} 1970 -250 0 0 {name=l58 lab=vdd}
+T {yk must re-arm the stack within one element after the reset at ss_hot} 2000 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=Ni l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 70 0 0 {name=l59 lab=yk}
+C {lab_pin.sym} 1930 100 0 0 {name=l60 lab=y}
+C {lab_pin.sym} 1970 130 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 1970 100 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=Ph l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -280 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2180 -250 0 0 {name=l64 lab=m}
-C {lab_pin.sym} 2220 -220 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 2180 -250 0 0 {name=l64 lab=yk}
+C {lab_pin.sym} 2220 -220 0 0 {name=l65 lab=y}
 C {lab_pin.sym} 2220 -250 0 0 {name=l66 lab=vdd}
-T {gate, Mop / 8} 2180 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Dmd l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 70 0 0 {name=l67 lab=m}
-C {lab_pin.sym} 2180 100 0 0 {name=l68 lab=vss}
+T {keeper, weak so that the reset is not slowed} 2250 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=Nh l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 0 {name=l67 lab=y}
+C {lab_pin.sym} 2180 100 0 0 {name=l68 lab=yk}
 C {lab_pin.sym} 2220 130 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 2220 100 0 0 {name=l70 lab=vss}
-T {drain, mux drains / 8} 2180 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=Dyg l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2470 70 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 2430 100 0 0 {name=l72 lab=y}
-C {lab_pin.sym} 2470 130 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 2470 100 0 0 {name=l74 lab=vss}
-T {gate, gates on y / 8} 2430 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=Dyd l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 70 0 0 {name=l75 lab=y}
-C {lab_pin.sym} 2680 100 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 2720 130 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 2720 100 0 0 {name=l78 lab=vss}
-T {drain, drains on y / 8} 2680 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpre l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -280 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 680 -250 0 0 {name=l80 lab=a}
-C {lab_pin.sym} 720 -220 0 0 {name=l81 lab=t}
-C {lab_pin.sym} 720 -250 0 0 {name=l82 lab=vdd}
-T {precharges t from vdd while a is low, as in the fast element} 750 -200 0 0 0.2 0.2 {}
+T {finishes the fall of y after the reset ends} 2250 130 0 0 0.2 0.2 {}
+T {precharge gate} 2430 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -250 0 0 {name=Pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 -280 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 2430 -250 0 0 {name=l72 lab=yk}
+C {lab_pin.sym} 2470 -220 0 0 {name=l73 lab=yb}
+C {lab_pin.sym} 2470 -250 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=Nb2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2470 70 0 0 {name=l75 lab=yb}
+C {lab_pin.sym} 2430 100 0 0 {name=l76 lab=yk}
+C {lab_pin.sym} 2470 130 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 2470 100 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=Pd l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -280 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 2680 -250 0 0 {name=l80 lab=yb}
+C {lab_pin.sym} 2720 -220 0 0 {name=l81 lab=ykd}
+C {lab_pin.sym} 2720 -250 0 0 {name=l82 lab=vdd}
+T {drives the 12 um gate of Pr} 2750 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=Nd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 70 0 0 {name=l83 lab=ykd}
+C {lab_pin.sym} 2680 100 0 0 {name=l84 lab=yb}
+C {lab_pin.sym} 2720 130 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 2720 100 0 0 {name=l86 lab=vss}
+T {dummies, one eighth of the devices on m and y} 2930 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -250 0 0 {name=Dm l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 -280 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 2930 -250 0 0 {name=l88 lab=m}
+C {lab_pin.sym} 2970 -220 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 2970 -250 0 0 {name=l90 lab=vdd}
+T {gate on m, Po / 8} 3000 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 100 0 0 {name=Dy l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2970 70 0 0 {name=l91 lab=y}
+C {lab_pin.sym} 2930 100 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 2970 130 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 2970 100 0 0 {name=l94 lab=vss}
+T {drain on y, drains on y / 8} 3000 130 0 0 0.2 0.2 {}

@@ -1,22 +1,22 @@
 * Vernier ring pair
 
-.subckt vernier_core fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
+.subckt vernier_core fstart fstop ring_en clr vctrl band1 band0 s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
 
 * Start pulses from the fine START and STOP levels
 xstart_s fstart sbn vdd vss start_pulse
 xstart_f fstop fbn vdd vss start_pulse
 
 * Slow (START) ring, each element reset by the next
-xs1 sn4 sbn ring_en sn2 clr sn1 vctrl vdd vss vernier_slow_element
-xs2 sn1 vdd vdd sn3 clr sn2 vctrl vdd vss vernier_slow_element
-xs3 sn2 vdd vdd sn4 clr sn3 vctrl vdd vss vernier_slow_element
-xs4 sn3 vdd vdd sn1 clr sn4 vctrl vdd vss vernier_slow_element
+xs1 sn4 sbn sn2 clr sn1 vctrl band1 band0 vdd vss vernier_slow_element
+xs2 sn1 vss sn3 clr sn2 vctrl band1 band0 vdd vss vernier_slow_element
+xs3 sn2 vss sn4 clr sn3 vctrl band1 band0 vdd vss vernier_slow_element
+xs4 sn3 vss sn1 clr sn4 vctrl band1 band0 vdd vss vernier_slow_element
 
 * Fast (STOP) ring
-xf1 fn4 fbn ring_en fn2 clr fn1 vctrl vdd vss coarse_element
-xf2 fn1 vdd vdd fn3 clr fn2 vctrl vdd vss coarse_element
-xf3 fn2 vdd vdd fn4 clr fn3 vctrl vdd vss coarse_element
-xf4 fn3 vdd vdd fn1 clr fn4 vctrl vdd vss coarse_element
+xf1 fn4 fbn fn2 clr fn1 vctrl band1 band0 vdd vss coarse_element
+xf2 fn1 vss fn3 clr fn2 vctrl band1 band0 vdd vss coarse_element
+xf3 fn2 vss fn4 clr fn3 vctrl band1 band0 vdd vss coarse_element
+xf4 fn3 vss fn1 clr fn4 vctrl band1 band0 vdd vss coarse_element
 
 * Tap buffers
 xts1 sn1 s1 vdd vss tap_buffer
