@@ -2,10 +2,14 @@ Coarse ring start from idle
 .include netlist/coarse_ring.spice
 
 .param vtune={vdd}
+.param band1v=0
+.param band0v=0
 
 * Supply and control voltage
 vdd vdd 0 {vdd}
 vtune vctrl 0 {vtune}
+vband1 band1 0 {band1v}
+vband0 band0 0 {band0v}
 
 * Clear released at 100 ps, sel rises at 300 ps
 vclr clrsrc 0 pwl(0 {vdd} 100p {vdd} 125p 0)
@@ -13,7 +17,7 @@ rclr clrsrc clr 100
 vsel selsrc 0 pwl(0 0 300p 0 325p {vdd})
 rsel selsrc sel 100
 
-xring sel clr vctrl ph1 ph2 ph3 ph4 vdd 0 coarse_ring
+xring sel clr vctrl band1 band0 ph1 ph2 ph3 ph4 vdd 0 coarse_ring
 
 * Phase loads of the capture
 xload1 ph1 0 cparasitic c=12f

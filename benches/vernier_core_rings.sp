@@ -2,10 +2,14 @@
 .include netlist/vernier_core.spice
 
 .param vtune={vdd}
+.param band1v=0
+.param band0v=0
 
 * Supply, control voltage and enables
 vdd vdd 0 {vdd}
 vtune vctrl 0 {vtune}
+vband1 band1 0 {band1v}
+vband0 band0 0 {band0v}
 vclear clr_source 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)
 rclear clr_source clr 100
 ven ring_en 0 {vdd}
@@ -16,7 +20,7 @@ rstart start_source fstart 100
 vstop stop_source 0 pwl(0 0 0.75n 0 0.775n {vdd})
 rstop stop_source fstop 100
 
-xcore fstart fstop ring_en clr vctrl s1 s2 s3 s4 f1 f2 f3 f4 vdd 0 vernier_core
+xcore fstart fstop ring_en clr vctrl band1 band0 s1 s2 s3 s4 f1 f2 f3 f4 vdd 0 vernier_core
 
 * Tap loads of the lead flags, gates and samplers
 xload_s1 s1 0 cparasitic c=12f

@@ -1,56 +1,76 @@
-# Bracketing search for the locked control voltage
+# Band search and locked control voltage
 import pytest
 
 from tdcbench import lock
 
 
 class Corner:
+    name = "tt"
     vdd = 1.2
 
 
-def fake_line(monkeypatch, law):
+def law(vtune, band):
+    """Four elements: all bands meet at the short end, band 3 reaches furthest."""
+    return 300.0 + (0.9 - vtune) * (60.0 + 110.0 * band)
+
+
+def fake_line(monkeypatch, delay_law):
     calls = []
 
-    def delay(corner, vtune, tag):
-        calls.append(vtune)
-        return law(vtune)
+    def delay(corner, vtune, tag, band=3):
+        calls.append((vtune, band))
+        return delay_law(vtune, band)
 
     monkeypatch.setattr(lock, "line_delay", delay)
     return calls
 
 
-def test_finds_the_400_ps_point_of_a_curved_law(monkeypatch):
-    calls = fake_line(monkeypatch, lambda v: 600.0 - 300.0 * v + 40.0 * v * v)
-    vtune, shortest, longest = lock.locked_vtune(Corner())
-    assert 600.0 - 300.0 * vtune + 40.0 * vtune ** 2 == pytest.approx(400.0, abs=0.3)
-    assert (shortest, longest) == (pytest.approx(600 - 270 + 32.4), pytest.approx(600 - 90 + 3.6))
-    assert len(calls) <= 5
-    assert min(calls) == pytest.approx(0.3) and max(calls) == pytest.approx(0.9)
+def test_picks_the_band_and_finds_400_ps_inside_the_window(monkeypatch):
+    calls = fake_line(monkeypatch, law)
+    band, vtune, _ = lock.locked_point(Corner())
+    print(f"band {band}, vtune {vtune:.4f} V")
+    assert band == 2
+    assert law(vtune, band) == pytest.approx(400.0, abs=0.3)
+    assert len(calls) <= lock.RUNS
+    low, high = lock.WINDOW_V["tt"]
+    assert all(low <= vtune <= high for vtune, _ in calls)
 
 
-def test_law_the_other_way_round_is_not_found(monkeypatch):
-    fake_line(monkeypatch, lambda v: 200.0 + 300.0 * v)
+def test_locked_vtune_keeps_three_values(monkeypatch):
+    fake_line(monkeypatch, law)
+    vtune, band, middle = lock.locked_vtune(Corner())
+    assert band == 2
+    assert middle == pytest.approx(law(0.605, 2))
+    assert law(vtune, band) == pytest.approx(400.0, abs=0.3)
+
+
+def test_a_line_that_cannot_reach_fails(monkeypatch):
+    fake_line(monkeypatch, lambda vtune, band: 300.0 + 20.0 * band)
     with pytest.raises(SystemExit):
-        lock.locked_vtune(Corner())
+        lock.locked_point(Corner())
 
 
-def test_line_that_cannot_reach_fails(monkeypatch):
-    fake_line(monkeypatch, lambda v: 380.0 - 100.0 * v)
+def test_a_line_too_long_everywhere_fails(monkeypatch):
+    fake_line(monkeypatch, lambda vtune, band: 500.0 + 100.0 * band)
     with pytest.raises(SystemExit):
-        lock.locked_vtune(Corner())
+        lock.locked_point(Corner())
 
 
-def test_a_dead_line_at_the_long_end_is_bisected(monkeypatch):
-    fake_line(monkeypatch, lambda v: float("inf") if v < 0.4 else 520.0 - 200.0 * v)
-    vtune, shortest, longest = lock.locked_vtune(Corner())
-    assert 520.0 - 200.0 * vtune == pytest.approx(400.0, abs=0.5)
-    assert longest == float("inf")
+def test_a_dead_line_reads_as_too_long(monkeypatch):
+    fake_line(monkeypatch, lambda vtune, band: float("inf") if band == 3 else law(vtune, band))
+    band, vtune, _ = lock.locked_point(Corner())
+    assert band == 2
+    assert law(vtune, band) == pytest.approx(400.0, abs=0.3)
 
 
-def test_a_dead_line_at_the_short_end_fails(monkeypatch):
-    fake_line(monkeypatch, lambda v: float("inf"))
+def test_unknown_corner_fails(monkeypatch):
+    fake_line(monkeypatch, law)
+
+    class Other(Corner):
+        name = "sf"
+
     with pytest.raises(SystemExit):
-        lock.locked_vtune(Corner())
+        lock.locked_point(Other())
 
 
 def test_unpaired_pulses_fail(monkeypatch):
