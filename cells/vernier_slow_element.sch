@@ -50,12 +50,12 @@ C {lab_pin.sym} 580 100 0 0 {name=l18 lab=vctrl}
 C {lab_pin.sym} 620 130 0 0 {name=l19 lab=m}
 C {lab_pin.sym} 620 100 0 0 {name=l20 lab=vdd}
 T {analog switch, nine 1.5 um fingers where the coarse element has eight} 650 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=Pre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=Pre l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 -250 0 0 {name=l22 lab=a}
 C {lab_pin.sym} 620 -220 0 0 {name=l23 lab=t}
 C {lab_pin.sym} 620 -250 0 0 {name=l24 lab=vdd}
-T {holds t at vdd while the ring is stopped, small for its gate on the previous phase} 650 -200 0 0 0.2 0.2 {}
+T {recharges t from the reset of the previous phase to the next input edge, the longest window, and holds t at vdd while the ring is stopped. At 0.5 um the tenth pass in band 3 at tt was 38% faster than the first, at 3 um ss_hot band 0 took 105 ps.} 650 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 -250 0 0 {name=Pr l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -280 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 830 -250 0 0 {name=l26 lab=ykd}
