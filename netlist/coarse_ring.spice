@@ -56,7 +56,13 @@ xw_pfb pfb vss cparasitic c=4f
 
 * Coarse ring, started through b of element 1
 .subckt coarse_ring sel clr vctrl band1 band0 ph1 ph2 ph3 ph4 vdd vss
-xstart sel b1 vdd vss start_pulse
+
+* Shaping element, untuned, holds b of element 1 until element 1 has set. It is reset from the
+* dummy tap of n1, so n1 carries the same loads as every other ring node.
+* A start pulse alone cannot empty t in band 3 at low vctrl while a is low and t's precharge is on.
+xstart sel i0 vdd vss start_pulse
+xe0 vss i0 d1 clr b1 vdd vss vss vdd vss coarse_element
+xw_b1 b1 vss cparasitic c=2f
 
 * Four elements, each reset by the next
 xe1 n4 b1 n2 clr n1 vctrl band1 band0 vdd vss coarse_element
