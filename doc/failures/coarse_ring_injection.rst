@@ -1,0 +1,12 @@
+coarse_ring: a start pulse cannot inject into a tuned element
+=============================================================
+
+The ring was first started by the start pulse on b of element 1, as the plan has it. At tt in
+band 3 with vctrl = 0.36 V the ring never started (ring_line, PH1 without a single rise). Element
+1's input a is the ring's last phase, which is low while the ring is stopped, so t's precharge is
+on, and the switch connects m to 364 fF of band. The 1.5 um injection path in series with yk
+cannot empty that within a 100 ps pulse, and the precharge holds m up.
+
+The ring is now started as the replica line is: the start pulse fires an untuned shaping element
+(vctrl at vdd, band 0), whose output holds b of element 1 until element 1 has set and n1's dummy
+tap resets it. The Vernier rings are started by a bare start pulse and have the same fault.
