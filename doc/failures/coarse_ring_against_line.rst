@@ -24,8 +24,8 @@ The ring is slower than the line wherever its lap is longer than the reference p
 where it is shorter. t is not refilled completely between passes, so an element that waits longer
 starts its next pass with more charge behind the switch. At tt and ff_cold the two agree only
 where the lap is 400 ps, and the 0.3% budget cannot be shown at fixed control voltages. At ss_hot
-the ring is 66% slower even where the line is at 404 ps. There the element's reset ends about
-2 d + t_r + 30 ps after its set, near 315 ps, while its next input arrives 3 d after the set, so
-the ring's handshake rather than the element sets the lap. This was not analysed further. The element needs a
+the ring is 66% slower even where the line is at 404 ps. A likely cause is the reset margin: an
+element's reset ends about 2 d + t_r + 30 ps after its set, near 315 ps at ss_hot, while its next
+input arrives 3 d after the set. This was not traced in the waveforms. The element needs a
 precharge that completes within the shortest time between passes at every corner, which the
 present window gated from yk does not give.
