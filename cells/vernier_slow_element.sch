@@ -31,12 +31,12 @@ C {lab_pin.sym} -20 100 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=s}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
 T {timed input next to m, 3.5 um sets the untuned fall} 50 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Nb l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Nb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l9 lab=m}
 C {lab_pin.sym} 180 100 0 0 {name=l10 lab=b}
 C {lab_pin.sym} 220 130 0 0 {name=l11 lab=s}
 C {lab_pin.sym} 220 100 0 0 {name=l12 lab=vss}
-T {injection, two fingers sharing one drain on m. At 1.5 um it lost to the precharge of t at ss_hot and 0.54 V, and the ring never started.} 250 130 0 0 0.2 0.2 {}
+T {injection, small for its drain on m} 250 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Nk l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l13 lab=s}
 C {lab_pin.sym} -20 250 0 0 {name=l14 lab=yk}
