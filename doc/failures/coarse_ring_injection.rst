@@ -10,3 +10,8 @@ cannot empty that within a 100 ps pulse, and the precharge holds m up.
 The ring is now started as the replica line is: the start pulse fires an untuned shaping element
 (vctrl at vdd, band 0), whose output holds b of element 1 until element 1 has set and n1's dummy
 tap resets it. The Vernier rings are started by a bare start pulse and have the same fault.
+
+At ss_hot in band 0 this ring still did not start at 0.33 and 0.54 V (ring_line). A 3 um
+injection NMOS (two fingers) started it there, but then the ring at tt in band 3 did not start at
+0.36 and 0.605 V and took 1.6 ns to start at 0.85 V, so the injection is back at 1.5 um. The cause
+was not traced.
