@@ -16,8 +16,8 @@ ff_cold     3      0.64 V    223.07       212.69       0.9535
 ff_cold     3      0.96 V    175.69       173.40       0.9870
 =========== ====== ========= ============ ============ ==========
 
-At ss_hot in band 0 the ring did not start at 0.33 and 0.54 V. With a 3 um injection (since
-reverted) it started, and its lap was 824.54, 735.64 and 670.20 ps against 563.27, 468.17 and 404.17 ps for the line at 0.33,
+At ss_hot in band 0 the ring did not start at 0.54 and 0.75 V, while the line read 399 ps from
+P1 to P5 at 0.75 V. With a 3 um injection (since reverted) it started, and its lap was 824.54, 735.64 and 670.20 ps against 563.27, 468.17 and 404.17 ps for the line at 0.33,
 0.54 and 0.75 V.
 
 The ring is slower than the line wherever its lap is longer than the reference period, and faster

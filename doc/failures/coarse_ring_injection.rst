@@ -11,7 +11,8 @@ The ring is now started as the replica line is: the start pulse fires an untuned
 (vctrl at vdd, band 0), whose output holds b of element 1 until element 1 has set and n1's dummy
 tap resets it. The Vernier rings are started by a bare start pulse and have the same fault.
 
-At ss_hot in band 0 this ring still did not start at 0.33 and 0.54 V (ring_line). A 3 um
+At ss_hot in band 0 this ring still did not start at 0.54 and 0.75 V, and at 0.33 V its first PH1
+came 1.8 ns after sel with laps of about 800 ps (ring_line). A 3 um
 injection NMOS (two fingers) started it there, but then the ring at tt in band 3 did not start at
 0.36 and 0.605 V and took 1.6 ns to start at 0.85 V, so the injection is back at 1.5 um. The cause
 was not traced.
