@@ -50,18 +50,18 @@ C {lab_pin.sym} 580 100 0 0 {name=l18 lab=vctrl}
 C {lab_pin.sym} 620 130 0 0 {name=l19 lab=m}
 C {lab_pin.sym} 620 100 0 0 {name=l20 lab=vdd}
 T {analog switch, eight 1.5 um fingers with m on the inner drains. Its saturation current against the stack sets the tuning, and 14 um already took ss_hot to 96 ps.} 650 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=Pre l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=Pre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 -250 0 0 {name=l22 lab=a}
-C {lab_pin.sym} 620 -220 0 0 {name=l23 lab=t}
+C {lab_pin.sym} 620 -220 0 0 {name=l23 lab=m}
 C {lab_pin.sym} 620 -250 0 0 {name=l24 lab=vdd}
-T {recharges t from the reset of the previous phase to the next input edge, the longest window, and holds t at vdd while the ring is stopped. At 0.5 um the tenth pass in band 3 at tt was 38% faster than the first, at 3 um ss_hot band 0 took 105 ps.} 650 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -250 0 0 {name=Pr l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds m at vdd while a is low, so that a cleared ring has one operating point. Without it m floated at vctrl near vdd, and the cleared ring settled with every y near 0.57 V at ss_hot and never started. At 1.5 um its fight with the stack cost 8 ps at ss_hot.} 650 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -250 0 0 {name=Pr l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -280 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 830 -250 0 0 {name=l26 lab=ykd}
 C {lab_pin.sym} 870 -220 0 0 {name=l27 lab=t}
 C {lab_pin.sym} 870 -250 0 0 {name=l28 lab=vdd}
-T {recharges t while y is high, gated from yk through two inverters so that its gate does not slow yk} 900 -200 0 0 0.2 0.2 {}
+T {recharges t while y is high, gated from yk through two inverters so that its gate does not slow yk. At 12 um the first pass in band 3 at tt was 4.5% slower than the tenth, at 16 um 1.6% faster, because its gate kicks t above vdd when it turns off.} 900 -200 0 0 0.2 0.2 {}
 T {band bank on t} 830 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 850 300 0 0 {name=Cb0 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 850 270 0 0 {name=l29 lab=t}
@@ -128,23 +128,23 @@ C {lab_pin.sym} 2220 130 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 2220 100 0 0 {name=l70 lab=vss}
 T {finishes the fall of y after the reset ends} 2250 130 0 0 0.2 0.2 {}
 T {precharge gate} 2430 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -250 0 0 {name=Pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -250 0 0 {name=Pb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 -280 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 2430 -250 0 0 {name=l72 lab=yk}
 C {lab_pin.sym} 2470 -220 0 0 {name=l73 lab=yb}
 C {lab_pin.sym} 2470 -250 0 0 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=Nb2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=Nb2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 70 0 0 {name=l75 lab=yb}
 C {lab_pin.sym} 2430 100 0 0 {name=l76 lab=yk}
 C {lab_pin.sym} 2470 130 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 2470 100 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=Pd l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=Pd l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -280 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 2680 -250 0 0 {name=l80 lab=yb}
 C {lab_pin.sym} 2720 -220 0 0 {name=l81 lab=ykd}
 C {lab_pin.sym} 2720 -250 0 0 {name=l82 lab=vdd}
-T {drives the 12 um gate of Pr} 2750 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=Nd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast on the falling edge of ykd. With 1 um and 2.5 um stages ykd fell 85 ps after yk at tt, and t was 12% short of vdd at the next pass} 2750 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=Nd l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 70 0 0 {name=l83 lab=ykd}
 C {lab_pin.sym} 2680 100 0 0 {name=l84 lab=yb}
 C {lab_pin.sym} 2720 130 0 0 {name=l85 lab=vss}

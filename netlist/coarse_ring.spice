@@ -6,8 +6,9 @@
 * Shaping element, fired through b by every reference edge
 * e0 runs untuned in band 0, so its injection never fights a charged tuning node. It is reset by P1
 * like a ring element: a reset from its own tap ended P0 before e1 had set at the slow reach points.
+* The start pulse drives a as well as b, because a low holds m at vdd against the injection.
 xstart ref b0 vdd vss start_pulse
-xe0 vss b0 p1 vss p0 vdd vss vss vdd vss coarse_element
+xe0 b0 b0 p1 vss p0 vdd vss vss vdd vss coarse_element
 
 * Timed elements, P1 to P5 are read
 xe1 p0 vss p2 vss p1 vctrl band1 band0 vdd vss coarse_element
@@ -60,8 +61,9 @@ xw_pfb pfb vss cparasitic c=4f
 * Shaping element, untuned, holds b of element 1 until element 1 has set. It is reset from the
 * dummy tap of n1, so n1 carries the same loads as every other ring node.
 * A start pulse alone cannot empty t in band 3 at low vctrl while a is low and t's precharge is on.
+* Its a is driven with b, as in the replica line.
 xstart sel i0 vdd vss start_pulse
-xe0 vss i0 d1 clr b1 vdd vss vss vdd vss coarse_element
+xe0 i0 i0 d1 clr b1 vdd vss vss vdd vss coarse_element
 xw_b1 b1 vss cparasitic c=2f
 
 * Four elements, each reset by the next

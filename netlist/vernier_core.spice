@@ -2,9 +2,15 @@
 
 .subckt vernier_core fstart fstop ring_en clr vctrl band1 band0 s1 s2 s3 s4 f1 f2 f3 f4 vdd vss
 
-* Start pulses from the fine START and STOP levels
-xstart_s fstart sbn vdd vss start_pulse
-xstart_f fstop fbn vdd vss start_pulse
+* Start pulses and shaping elements from the fine START and STOP levels
+* Each shaping element is untuned and holds b of its ring's first element until that element has set
+* and its tap resets it. A bare start pulse cannot empty t of a tuned element in band 3 at low vctrl.
+xstart_s fstart si0 vdd vss start_pulse
+xs0 si0 si0 s1 clr sbn vdd vss vss vdd vss coarse_element
+xstart_f fstop fi0 vdd vss start_pulse
+xf0 fi0 fi0 f1 clr fbn vdd vss vss vdd vss coarse_element
+xw_sbn sbn vss cparasitic c=2f
+xw_fbn fbn vss cparasitic c=2f
 
 * Slow (START) ring, each element reset by the next
 xs1 sn4 sbn sn2 clr sn1 vctrl band1 band0 vdd vss vernier_slow_element
