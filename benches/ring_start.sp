@@ -1,11 +1,11 @@
 Coarse ring start from idle
 .include netlist/coarse_ring.spice
 
-.param vtune={vdd}
-.param band1v=0
-.param band0v=0
+.param vtune={vdd/2}
+.param band1v={vdd}
+.param band0v={vdd}
 
-* Supply and control voltage
+* Supply, control voltage in mid-range and band 3, where t carries the most charge
 vdd vdd 0 {vdd}
 vtune vctrl 0 {vtune}
 vband1 band1 0 {band1v}
@@ -26,7 +26,7 @@ xload3 ph3 0 cparasitic c=12f
 xload4 ph4 0 cparasitic c=12f
 
 .save v(ph1) v(ph2) v(vdd)
-.tran 0.5p 7n 0 0.5p
+.tran 0.5p 9n 0 0.5p
 
 .control
 set num_threads=1
