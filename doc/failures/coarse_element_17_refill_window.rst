@@ -43,3 +43,42 @@ same state. It was tried with the gate of t's precharge driven from a through tw
 
 The gate from a needs a fast first inverter that does not load the previous node, and one more
 device than the budget allows.
+
+Bench figures of the drawn element
+----------------------------------
+
+The element as committed (14 um precharge of t behind the fast chain, 0.5 um hold on m, 20
+MOSFETs) starts every ring at every corner, but t is still not refilled to the same level after
+every idle time. ring_start runs band 3 at vctrl = vdd / 2 (eleven laps), ring_line the corner's
+band at both reach points and their middle, replica_laps the line at 2.5 GHz (tenth of ten
+periods):
+
+======================= ============== ============== ==============
+figure                  tt             ss_hot         ff_cold
+======================= ============== ============== ==============
+ring_start first/tenth  1.0215         1.0100         1.0242
+ring_start lap (ps)     290.66         435.20         212.81
+ring_line, low end      1.0318         0.9244         1.0212
+ring_line, middle       0.9955         0.9990         0.9959
+ring_line, high end     0.9882         1.0062         0.9861
+======================= ============== ============== ==============
+
+replica_laps, element delay in ps with the first pass over the tenth in parentheses:
+
+====== ================ ================ ================ ================ ================
+band   tt 0.36 V        tt 0.85 V        ss_hot 0.75 V    ff_cold 0.32 V   ff_cold 0.96 V
+====== ================ ================ ================ ================ ================
+0      85.31 (0.921)    67.82 (0.950)    101.34 (1.005)   58.46 (0.973)    44.61 (0.977)
+1      103.69 (0.947)   64.84 (0.994)    98.79 (1.031)    79.49 (0.952)    44.33 (0.983)
+2      112.69 (1.000)   64.42 (1.000)    98.55 (1.034)    96.11 (0.969)    44.00 (0.991)
+3      118.12 (1.079)   64.29 (1.002)    98.47 (1.035)    113.96 (1.003)   43.86 (0.994)
+====== ================ ================ ================ ================ ================
+
+At ss_hot 0.33 V the line lost 4 to 6 of its pulses in every band, because an element near 140
+ps is still held in reset by its successor when the next reference edge arrives, 400 ps after the
+last. The ring's element waits three element delays instead, so ring_line at that point compares
+two different things. In band 0 at tt the first pass is 8% faster than the tenth: t carries only
+its own junctions there, and the kick from the precharge gate holds it 44 mV above vdd at the
+start of every pass in steady state (ring at tt, band 0, 0.36 V, first pass 6% faster than the
+tenth). ss_hot in band 0 at 0.75 V is 101.34 ps against the 90 ps budget, while ff_cold in
+band 3 at 0.32 V keeps 113.96 ps.
