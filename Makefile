@@ -15,7 +15,7 @@ RTL := rtl/tdc_sync.sv rtl/tdc_lap.sv rtl/tdc_code.sv rtl/tdc_band.sv rtl/tdc_ct
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all cells rtl test unit signoff convert review review-r2 review-r3 review-r5 review-r6 review-r8 clean
+.PHONY: all cells rtl test unit signoff convert review review-r2 review-r3 review-r5 review-r6 review-r8 crossed clean
 
 all: cells rtl build/vernier_core.spice
 
@@ -87,3 +87,15 @@ convert: all
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossed corners, by hand outside CI, results kept in doc/review
+CROSSED_BENCHES ?= stop_gate replica_laps ring_start tspc sampler lead_stage bias_start
+CROSSED_CORNERS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
+
+crossed: all
+	@mkdir -p doc/review
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
+	    | grep -v '^Not a sign-off' | tee -a doc/review/crossed.txt \
+	    || echo "$$bench $$corner: the run failed or left a figure out (above)" | tee -a doc/review/crossed.txt; \
+	done; done

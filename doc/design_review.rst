@@ -4,7 +4,9 @@ Design review
 The plan of teal-vernier was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases through it. A second reading of the plan against the specification found six more cases (C1 to
 C6), and the runs of the first transistor cut showed six faults of the plan (R12 to R17). A review of the revised
-plan then found R18 to R23, of which R20 to R22 repeat C2, C5 and C1. Every
+plan then found R18 to R23, of which R20 to R22 repeat C2, C5 and C1. The review after the second landing
+found R24 to R43 by short block runs at tt, ss_hot and ff_cold, and a review of the third plan found R44 to
+R48. Every
 finding below held for the plan as it stood, and the design was changed at the cause. The last column names the
 run that covers each finding now, or says why none does yet. What the review targets gave is in
 ``doc/review_results.rst``.
@@ -166,6 +168,165 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Minor
      - Stages 1 to 3 reach the pattern latch through an inverter pair.
      - Not covered: the sweep at ss_hot needs a working sampler first.
+   * - R24
+     - The element took 132 ps at ss_hot at its fastest, 55% over its budget, from about 20 fF on m pulled down
+       by a three-high stack.
+     - Serious
+     - A two-high stack of a and yk, the loop enable out of the timed path, small off-path devices and a
+       narrow analog switch on m.
+     - Not met. A third-plan element (two-high 3.5 um stack, 1.5 um injection, 12 um switch) gave 99.7 ps at
+       ss_hot in band 0 at 0.75 V against 90 ps (``replica_laps``, commit 63ef248); it is not in the tree,
+       because its rings did not start (``doc/failures/coarse_element_15_reach.rst``). The tree's element
+       cannot reach 400 ps inside the OTA's range at ss_hot.
+   * - R25
+     - The fallback band on m made the failing end slower.
+     - Serious
+     - A two-bit band bank on t behind the analog switch.
+     - Built in the attempt of R24: band 3 at ff_cold, 0.32 V, gave 112.1 ps against at least 110 ps, and every
+       band shares the fast end. Not in the tree.
+   * - R26
+     - The detector read the injected edge P0, so the line ran 1% faster than the ring at the same vctrl.
+     - Serious
+     - The detector compares P1 with P5, with a seventh element as e5's reset supplier, and every node of the
+       line and the rings carries two tap buffers.
+     - ``ring_line`` at tt: the ring's lap against the line's P1 to P5 delay is 0.9976, 0.9968 and 0.9947 at
+       0.45, 0.58 and 0.75 V, against 0.3%. Not run at ss_hot (no lap) or ff_cold.
+   * - R27
+     - The shaping element's injection lost to P1's reset at ss_hot.
+     - Serious
+     - e0's reset does not depend on P1.
+     - Not built: in the attempt of R24, a reset from e0's own tap ended P0 before e1 had set at the slow reach
+       points, so e0 stayed reset by P1 (``doc/failures/replica_line_reset_suppliers.rst``).
+   * - R28
+     - The loop overshot because the OTA slewed into the rings' low-pass.
+     - Serious
+     - The line and every ring on one stiff node, no series resistor.
+     - Built in the loop attempt (0.8 pF on vctrl, commit bc635b6): the OTA's margin was 75.8 to 81.7 degrees
+       at every corner and both temperature ends, and the closed loop came down from its preset without
+       overshoot at tt, but settled 41.4 ps short (R31). Not in the tree, which keeps the low-pass.
+   * - R29
+     - The detector lost edges beyond about 140 ps and reversed at ss_hot.
+     - Serious
+     - A reset-dominant detector, reset at most 55 ps at ss, monotonic over plus and minus 280 ps.
+     - Not met. The loop attempt's detector (``pfd_sweep``) was monotonic over +-240 ps at tt, +-140 ps at
+       ss_hot and +-280 ps at ff_cold, with a reset of 118.9, 162.9 and 81.8 ps
+       (``doc/failures/pfd_range_ss_hot.rst``). Not in the tree.
+   * - R30
+     - The reference's start-up device never turned off.
+     - Serious
+     - A start-up device that turns fully off.
+     - Built in the loop attempt: ``bias_start`` with en on the supply ramp gave the start-up node 8.7 to
+       17.7 mV and start times of 12.7 to 52.9 ns at every corner and both temperature ends. Not in the tree,
+       because it moves the pump current of the trimmed loop that the conversions use.
+   * - R31
+     - The static error was hidden by a trim.
+     - Serious
+     - No trim, both detector sides alike, the pump servoed within 0.5%.
+     - Not met. With both sides alike and no trim the loop attempt settled 41.4 ps short at tt
+       (``dll_closed``), from UP and DN switches timed by different stages
+       (``doc/failures/pfd_pump_static_error.rst``). The tree keeps the trimmed detector.
+   * - R32
+     - Nothing measured the DLL's own loop.
+     - Serious
+     - A DLL step bench.
+     - Built in the loop attempt (``dll_step``), run at tt only, where the static error drift of R31 hid the
+       step. Not in the tree.
+   * - R33
+     - Stage 4 of the fast ring alone drove the fine counter.
+     - Serious
+     - The same loads on every ring node.
+     - The counter now takes its four fast inputs from second tap buffers, and every node of every ring and
+       the line carries two. ``make review-r3`` has not been run on this state.
+   * - R34
+     - The Vernier decision was a race that moved by over 40 ps between corners.
+     - Serious
+     - A symmetric arbiter per stage.
+     - Not met. The arbiter attempt (commit 98d8fe5) decided at -2.42 ps at tt, -0.05 ps at ff_cold and not
+       within 10 ps at ss_hot (``lead_stage``); inside the Vernier core at tt, ``review_r3`` read n within
+       0.8 LSB at 65 residues and every boundary 1 ps either side correctly
+       (``doc/failures/lead_arbiter_2_resolving_time.rst``). Not in the tree, because its counter is not built.
+   * - R35
+     - The pattern latch froze while stage 3 was still deciding.
+     - Serious
+     - The count is frozen on an edge after the arbiters have settled.
+     - Not built (the counter of R45).
+   * - R36
+     - The DNL bench left out the decision path and the tap loads.
+     - Serious
+     - DNL from code transitions through the real arbiters, capacitor units as separate instances.
+     - Not built.
+   * - R37
+     - The control hung after its last hit.
+     - Serious
+     - After the last hit of a range the control stops the ring, clears the gate and returns to idle.
+     - ``tests/tdc_ctl_tb.sv`` in ``make test`` (Icarus): two hits, a hit at the range end and a dropped hit
+       past 8191, each followed by a range that converts, no unknown output; 18 checks pass. The same test
+       found that the code read lap m of R = PH3 one lap high, which is the coarse-code error of the second
+       hit of ``conv_1p7``; that is mended. The whole-circuit run of two ranges (C6) is not built.
+   * - R38
+     - The STOP gate accepted a level.
+     - Serious
+     - Acceptance on an edge, re-armed only after STOP low.
+     - ``stop_gate`` with STOP held across the reopening: no false acceptance at tt, ss_hot, ff_cold and the
+       four crossed corners.
+   * - R39
+     - N_offset was fitted on the intervals that judge it.
+     - Serious
+     - N_offset from the input-path bench and the fine count at a known residue.
+     - Not built: N_offset is still -5, set from the conversion runs.
+   * - R40
+     - A code could pass its rows with a coarse-code error.
+     - Serious
+     - A hit whose error flag is set counts as a coarse-code error.
+     - ``tests/test_judge.py``.
+   * - R41
+     - The conversion bench's arithmetic had no tests.
+     - Serious
+     - The arithmetic as functions, tested on a synthetic ring and one-shots.
+     - ``tests/test_judge.py``: a planted lap error, two valid rises, an asymmetric word, the matched-delay
+       sign, code0 against code1, rising STOP edges, the power window. Each of these seven mutations,
+       applied by hand, failed a test.
+   * - R42
+     - The logic's inputs carried no load.
+     - Serious
+     - A clock buffer on the control clock and every bridge input loaded by the pins that it drives.
+     - In ``netlist/tdc_core.spice`` (kit Liberty pin capacitances at typical). The R2 sweep with these loads
+       is not run.
+   * - R43
+     - Some failures could not show.
+     - Minor
+     - pipefail in make, Liberty corners named, README figures from committed runs.
+     - The Makefile's shell runs with pipefail.
+   * - R44
+     - Scaling only m and t in the slow element gave an LSB of about 8 ps.
+     - Serious
+     - The slow element scales m, t and y, and every ring node carries the same two tap buffers.
+     - The tap buffers are built (R26, R33). The slow element's y scaling was drawn in the attempt of R24 and
+       not measured, because its rings did not start.
+   * - R45
+     - A capture at stage 4's catch-up could not see stages 1 to 3.
+     - Serious
+     - The first fast grant of any stage freezes the count and records its stage.
+     - The code arithmetic for n = 4 L + i - 1 was written and tested in the attempt of R34 (commit 98d8fe5);
+       the counter is not built.
+   * - R46
+     - The lap capture's delay fell under its lower bound.
+     - Serious
+     - D_total about 250 ps at tt, tracking the corner.
+     - Not met: ``review-r2`` at ff_cold (20 ps steps) gives 134 to 143 ps from the counted phase to strobe 1,
+       under the 150 ps lower bound there. At ss_hot the bench's phase pulses reach only about 0.73 V at the
+       samplers, so no point decides.
+   * - R47
+     - Behind the analog switch the band only scales the tuning.
+     - Serious
+     - The reach read 100 mV inside the OTA's limits, one element measured at ff_cold in band 3 first.
+     - As R24 and R25.
+   * - R48
+     - A decoupling capacitor on the integrator's output is a pole inside the DLL's loop.
+     - Serious
+     - gm / C_dec at least 4 and gm / C_f at least 7 times the loop's unity-gain frequency.
+     - Not shown: the loop attempt sized C_dec from that rule without measuring the OTA's gm, and its step
+       bench could not separate the step from the static error.
    * - C1
      - Nothing closed the STOP gate at the end of the range, so an echo after 102.4 ns read as a short valid code
        once the 8-bit lap count had wrapped, and a STOP before the next START could pass.

@@ -18,8 +18,15 @@ from the schematic.
        ``doc/review/r2_tt_step20ps.txt``: exactly one fine STOP edge at each of the 21 points, 200 to 225 ps from
        the counted (delayed) phase to strobe 1, and 237 to 263 ps from the reference tap to the fine STOP edge. That
        last delay depends on the steered branch by up to 26 ps (about 2 LSB), which the fine START path does not
-       follow, so it is an error of the code and not a fixed offset. The 5 ps and 1 ps steps and the other corners
-       were not run. The bench drives the phases from its own sources, not from the coarse ring.
+       follow, so it is an error of the code and not a fixed offset. The 5 ps and 1 ps steps were not run. The
+       bench drives the phases from its own sources, not from the coarse ring, and reads its crossings at half the
+       corner's supply.
+
+       At ff_cold (``STEP=20``, stopped after 13 of the 21 points): one fine STOP edge at each point, 134 to
+       143 ps from the counted phase to strobe 1, under the 150 ps lower bound of the capture window there
+       (R46), and 229 to 238 ps from the reference tap to strobe 1. At ss_hot no point decides: the bench's
+       phase pulses reach only about 0.73 V at the sampler inputs, all four samplers read 0 and no fine STOP
+       edge comes. Both runs were made without the logic's pin loads of R42 in the bench.
    * - ``review-r3``
      - R3, R13: the fine count against the residue, with the real Vernier rings
      - Run (``make review-r3``), output in ``doc/review/r3_tt.txt``: the fine stage from its one-shots (bench
@@ -51,6 +58,12 @@ from the schematic.
        dropped (valid1 stayed low to the end of the 20 ns run). The single-STOP run of that design state was
        stopped before its end, so code0 was not compared with it in one design state; the CI run's conv_1p7,
        after the trim, also gave 135 for its first hit.
+   * - ``crossed``
+     - Crossed corners: slow and cold (ss, 1.08 V, -20 C), fast and hot at low supply (ff, 1.08 V, 85 C), and the
+       passives against the transistors (ss with bcs passives at 85 C, ff with wcs passives at -20 C)
+     - Run by hand for ``stop_gate``, ``replica_laps``, ``ring_start``, ``tspc``, ``sampler``, ``lead_stage`` and
+       ``bias_start``, output in ``doc/review/crossed.txt``. The crossed corners are in
+       ``benches/crossed_corners.toml``, which CI does not run.
    * - none yet
      - R7, R9, R19, R22, C6
      - Not built. Each stands in ``signoff/pending`` with its reason.

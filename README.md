@@ -6,9 +6,9 @@ from the 1.2 V sg13_lv devices. A START edge and up to two STOP edges give one 1
 elements with an 8-bit lap count gives the coarse code, and a Vernier ring pair, tuned from the same
 delay-locked control voltage as the coarse ring, resolves the 100 to 200 ps residue into 12.5 ps steps.
 
-This is the second transistor-level cut. Every block exists as transistors and the conversion control exists
-as SystemVerilog. The whole circuit converts both hits at tt, within 3 LSB at 4.05 ns; the corners, the DLL's
-pull-in and the fine count's linearity are not met yet (see Status).
+This is the second transistor-level cut with the first fixes of the third plan. Every block exists as
+transistors and the conversion control exists as SystemVerilog. The whole circuit converts both hits at tt;
+the corners, the DLL's pull-in and the fine count's linearity are not met yet (see Status).
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ pull-in and the fine count's linearity are not met yet (see Status).
                           Vernier pair: start_pulse ─ slow ring (112.5 ps)   start_pulse ─ fast ring (100 ps)
                                         lead_flag, lead_gate and sa_dff per stage ─ fine_counter ─ laps, pattern, halt
  lap counters X (p4) and Y (p2), two-bit Johnson counts, low bits captured on strobe 1 (buffered fine STOP)
- ref ─── io_buf ─┬─ replica line (start_pulse, 6 elements) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ replica line
+ ref ─── io_buf ─┬─ replica line (start_pulse, 7 elements, P1 against P5) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl
                  │                         vctrl ─ low-pass (about 5 kOhm, 2 pF) ─ vctrl_r ─ coarse ring and Vernier pair
                  └─ divide by 4 ─ control clock (625 MHz)
  conversion control (rtl/, co-simulated through d_cosim): c counters, code arithmetic, STOP gate clear,
@@ -34,6 +34,9 @@ The ring element is a handshake stage. Its mux node m is a NAND of the input, th
 its own output, the latch on y is reset by the next element's phase, and a PMOS-triode switch connects a tuning
 capacitor to m. The capacitor is precharged from vdd while the element's input is low, so every pass starts alike.
 Every ring and the replica line are started by a short pulse from start_pulse on the element's injection input.
+Every node of every ring and of the replica line drives two tap buffers, the second a dummy where nothing reads
+it, so that the coarse ring, the fast Vernier ring and the line run at the same element delay. The detector
+compares the line's P1 with P5, four ring elements apart, because P0's edge is shaped by the injection.
 
 The residue is measured from the sampling instant of the phase samplers. Both one-shots are footed dynamic
 nodes of the same shape: the fine START node fires on the delayed STOP, and the fine STOP node fires on the
@@ -72,25 +75,25 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 
 ## Status
 
-The ring element now repeats at a steady 400 ps lap across the OTA's range at tt, starts every pass alike and
-locks mid-range, and the Vernier pair gives a 12.4 to 12.6 ps LSB at tt. The reach at ss_hot and ff_cold is not
-met. The strong-arm sampler and the fine counter do not meet their budgets yet, so the fine count near a stage-4
-boundary is wrong (see `doc/failures/`), and the detector's reset is twice its budget.
+The tree holds the second cut's element, loop and fine stage, with the replica line now read from P1 to P5,
+two tap buffers on every ring and line node, the counter fed from its own taps, an edge-accepting STOP gate,
+the logic's pin loads, and a control that returns to idle after the last hit of a range. The ring's lap
+now lies within 0.25 to 0.53% of the line's P1 to P5 delay at tt (it ran 1% slow when the line was read from
+P0), and the control's Icarus test found and mended a lap error for a reference edge on PH3, the coarse-code
+error that the second hit of `conv_1p7` showed.
 
-The whole circuit converts at tt with both hits. Each whole-circuit run starts from the DLL as it runs at its
-own lock: a run of the loop alone, first held at the locked vctrl for ten reference periods so that the
-replica line carries its pulse, then free for 24 ns, gives every DLL node's initial condition
-(`benches/loop_running.sp`). Before that, the empty replica line's first reference edge kicked vctrl by about
-40 mV, and the codes depended on where the kick left the rings. The detector's DOWN on-time was trimmed so
-that the free loop holds its line at 400.1 ps at tt (4.9 ps long before). The rings now take their tuning
-through a low-pass of about 5 kOhm and 2 pF, because the tuning switches' charge moved the integrator's output
-by up to 86 mV while the Vernier rings ran; with it, the OTA's phase margin is above 80 degrees at every corner,
-but the loop overshoots to 492 ps when it pulls in from its preset, most likely because the OTA must also
-carry the 2 pF's current while vctrl falls, so `dll_lock` finds no lock within its 101 ns run at tt (without
-the low-pass the same loop locked in 45.5 ns within 0.11 ps). The coarse ring still runs about 1% slower than the replica line at the same control
-voltage, the fine count steps a lap early near each stage-4 boundary (`make review-r3`), and the second hit
-of conv_1p7 named a ring edge one lap after the one it measured from (the lap capture window). `signoff/pending` lists every row and part that is not met or
-not built, with its figure or reason, and CI prints it.
+The third plan's blocks were each attempted and missed their benches, so none of them is in the tree yet.
+Each attempt is kept in the repository's history and recorded in `doc/failures/`:
+
+| block | commit | where it stands (schematic) |
+|---|---|---|
+| element with a two-high stack and a two-bit band on t | 63ef248 | 99.7 ps at ss_hot in band 0 at 0.75 V against 90 ps; 112.1 ps at ff_cold in band 3 at 0.32 V (met); its coarse ring did not start at ss_hot and its Vernier rings did not start at the tt lock; first pass up to 13% slow |
+| loop with a stiff tuning node, a detector drawn alike on both sides and no trim | bc635b6 | settled 41.4 ps short of the period at tt; detector monotonic over +-240 ps at tt and +-140 ps at ss_hot; bias start-up device off (node 8.7 to 17.7 mV); OTA margin 75.8 to 81.7 degrees |
+| symmetric lead arbiter per Vernier stage | 98d8fe5 | decision point -2.42 ps at tt, -0.05 ps at ff_cold, none within 10 ps at ss_hot; inside the Vernier core at tt the fine count was within 0.8 LSB of r / 12.5 ps at 65 residues; the counter frozen by the first fast grant is not built |
+
+The reach at ss_hot and ff_cold is therefore still not met, and every conversion row fails there because no
+lock search finds 400 ps. `signoff/pending` lists every row and part that is not met or not built, with its
+figure or reason, and CI prints it.
 
 ## Ports
 
@@ -106,6 +109,12 @@ not built, with its figure or reason, and CI prints it.
 | valid0, valid1 | out | the hit's code is ready |
 | error0, error1 | out | the hit's phase pattern was 0000 after the first lap, 1111, or not decodable, or its fine count did not finish |
 | busy | out | a range is running |
+| locked | out | the band search has ended and the loop has run for its settling time; START is ignored before it |
+
+The control's band search (most significant bit first, from the sign of the replica line against the
+reference period with vctrl held at vmid) and its hold, preset and band outputs are written and tested in
+Icarus, but the analog side is not: the element has no band inputs yet and nothing drives the line's sign
+into the logic. The whole-circuit benches therefore start the control with its search taken as done.
 
 Bad inputs have these defined results, and none of them changes a stored code:
 
@@ -114,6 +123,8 @@ Bad inputs have these defined results, and none of them changes a stored code:
 | STOP before START, or after the range | the STOP gate is shut (the START latch is not set), so the STOP changes nothing |
 | a second START while a range runs | the START latch is already set, so the START changes nothing |
 | a STOP in the dead time, or a third STOP | the accepted STOP is still held in the gate until the logic has stored the hit, so the STOP gives no new edge |
+| a STOP held high across the gate's reopening | not a hit: the gate re-arms only once it has seen STOP low after its clear |
+| the last hit of a range (the second hit, a hit at the range end, a hit dropped past 8191) | the control stops the ring, clears the gate and returns to idle, so the next START converts |
 | a START still high when the latch is re-armed | ignored: the latch sets only on a rising edge that follows its re-arming |
 | a hit whose full code is past 8191 | dropped, and the range ends |
 | rst_n low during a range | the latches, the gate and the logic clear, and the stored codes are cleared |
@@ -129,8 +140,8 @@ last line is SIGNOFF PASS is signed off.
 | command | what it does |
 |---|---|
 | `make` | netlists every cell from its xschem schematic into `build/cells/`, builds the Vernier core's netlist and the control logic for d_cosim |
-| `make test` | the test command: build, unit tests of the measurement code, `signoff run` on every configuration in `signoff/` |
-| `make convert` | runs `conv_4p05` at tt, prints the code against the interval and plots `doc/conversion_4p05.png` |
+| `make test` | the test command: build, unit tests of the measurement code and the control's Icarus test, `signoff run` on every configuration in `signoff/` |
+| `make convert` | runs `conv_4p05` at tt (about 35 minutes), echoes the bench's progress, prints the code against the interval and plots `doc/conversion_4p05.png` |
 | `make review` | the review targets at tt (`review-r2`, `review-r3`, `review-r5`, `review-r6`, `review-r8`), results in `doc/review/` |
 | `signoff sim signoff/tdc.toml BENCH --corner tt` | one bench at one corner while you design |
 
