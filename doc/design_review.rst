@@ -174,16 +174,17 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - A two-high stack of a and yk, the loop enable out of the timed path, small off-path devices and a
        narrow analog switch on m.
-     - Not met. A third-plan element (two-high 3.5 um stack, 1.5 um injection, 12 um switch) gave 99.7 ps at
-       ss_hot in band 0 at 0.75 V against 90 ps (``replica_laps``, commit 63ef248); it is not in the tree,
-       because its rings did not start (``doc/failures/coarse_element_15_reach.rst``). The tree's element
-       cannot reach 400 ps inside the OTA's range at ss_hot.
+     - Not met. Two attempts at the third-plan element (two-high 3.5 um stack, injection NMOS, 12 um switch;
+       commits 63ef248 and 3572a49) gave 99.7 and 101.3 ps at ss_hot in band 0 at 0.75 V against 90 ps
+       (``replica_laps``). The second made every ring start (``doc/failures/coarse_element_16_cleared_operating_point.rst``)
+       but missed the first pass, the ring against the line and the Vernier ratio, so neither is in the tree.
+       The tree's element cannot reach 400 ps inside the OTA's range at ss_hot.
    * - R25
      - The fallback band on m made the failing end slower.
      - Serious
      - A two-bit band bank on t behind the analog switch.
-     - Built in the attempt of R24: band 3 at ff_cold, 0.32 V, gave 112.1 ps against at least 110 ps, and every
-       band shares the fast end. Not in the tree.
+     - Built in the attempts of R24: band 3 at ff_cold, 0.32 V, gave 112.1 and 114.0 ps against at least
+       110 ps, and every band shares the fast end. Not in the tree.
    * - R26
      - The detector read the injected edge P0, so the line ran 1% faster than the ring at the same vctrl.
      - Serious

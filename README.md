@@ -87,7 +87,7 @@ Each attempt is kept in the repository's history and recorded in `doc/failures/`
 
 | block | commit | where it stands (schematic) |
 |---|---|---|
-| element with a two-high stack and a two-bit band on t | 63ef248 | 99.7 ps at ss_hot in band 0 at 0.75 V against 90 ps; 112.1 ps at ff_cold in band 3 at 0.32 V (met); its coarse ring did not start at ss_hot and its Vernier rings did not start at the tt lock; first pass up to 13% slow |
+| element with a two-high stack and a two-bit band on t, two attempts | 63ef248, 3572a49 | 101.3 ps at ss_hot in band 0 at 0.75 V against 90 ps; 114.0 ps at ff_cold in band 3 at 0.32 V (met); every ring starts, but the first pass is 1.0 to 2.4% slow, the ring runs up to 7.6% off the line and the Vernier LSB is 16.0 ps at tt (slow over fast 1.172) |
 | loop with a stiff tuning node, a detector drawn alike on both sides and no trim | bc635b6 | settled 41.4 ps short of the period at tt; detector monotonic over +-240 ps at tt and +-140 ps at ss_hot; bias start-up device off (node 8.7 to 17.7 mV); OTA margin 75.8 to 81.7 degrees |
 | symmetric lead arbiter per Vernier stage | 98d8fe5 | decision point -2.42 ps at tt, -0.05 ps at ff_cold, none within 10 ps at ss_hot; inside the Vernier core at tt the fine count was within 0.8 LSB of r / 12.5 ps at 65 residues; the counter frozen by the first fast grant is not built |
 
