@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Coarse ring lap against the replica line's P1 to P5 delay
+# Coarse ring lap against the replica line between the detector's inputs
 import sys
 from pathlib import Path
 
@@ -33,7 +33,7 @@ def main():
         line = float(np.mean(p5[2:count] - p1[2:count]))
         lap = float(np.mean(np.diff(laps)[1:]))
         worst = max(worst, abs(lap / line - 1))
-        print(f"line_p1_p5_{index}_ps = {line * 1e12:.2f}")
+        print(f"line_{index}_ps = {line * 1e12:.2f}")
         print(f"ring_lap_{index}_ps = {lap * 1e12:.2f}")
         print(f"ring_over_line_{index} = {lap / line:.5f}")
     print(f"ring_line_worst_pct = {worst * 100:.3f}")

@@ -30,7 +30,7 @@ xw_ph2 ph2 0 cparasitic c=6f
 xw_ph3 ph3 0 cparasitic c=6f
 xw_ph4 ph4 0 cparasitic c=6f
 
-.ic v(xline.p0)=0 v(xline.p1)=0 v(xline.p2)=0 v(xline.p3)=0 v(xline.p4)=0 v(xline.p5)=0 v(xline.p6)=0
+.ic v(xline.p0)=0 v(xline.p1)=0 v(xline.p2)=0 v(xline.p3)=0 v(xline.p4)=0 v(xline.p5)=0
 
 .save v(pref) v(pfb) v(ph1)
 .tran 0.5p 4.4n 0 0.5p

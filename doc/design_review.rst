@@ -190,8 +190,11 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Serious
      - The detector compares P1 with P5, with a seventh element as e5's reset supplier, and every node of the
        line and the rings carries two tap buffers.
-     - ``ring_line`` at tt: the ring's lap against the line's P1 to P5 delay is 0.9976, 0.9968 and 0.9947 at
-       0.45, 0.58 and 0.75 V, against 0.3%. Not run at ss_hot (no lap) or ff_cold.
+     - Not in the tree. Built and run: ``ring_line`` at tt gave the ring's lap within 0.25 to 0.53% of the
+       line's P1 to P5 delay at 0.45, 0.58 and 0.75 V, but under the detector's trim for P0 the closed loop held
+       the rings 6 mV fast and ``conv_4p05`` read 10 LSB high, so the line is read from P0 until the loop
+       balances without a trim (``doc/failures/replica_line_p1_p5_trimmed_loop.rst``). ``ring_line`` on the
+       tree's line: 0.9746, 1.0122 and 1.0506.
    * - R27
      - The shaping element's injection lost to P1's reset at ss_hot.
      - Serious
@@ -236,8 +239,10 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Stage 4 of the fast ring alone drove the fine counter.
      - Serious
      - The same loads on every ring node.
-     - The counter now takes its four fast inputs from second tap buffers, and every node of every ring and
-       the line carries two. ``make review-r3`` has not been run on this state.
+     - Every Vernier node carries two tap buffers and the counter takes its four fast inputs from the second.
+       ``review_r3`` at tt: 3 of 37 residues more than 1 LSB off (the worst 1.4 LSB), whole-LSB offset 0, no
+       jump of 4, against 13 of 37 before (run with the line then read from P1 to P5, lock 0.620 V). Not run at
+       ss_hot and ff_cold. The coarse ring and the line keep one tap buffer a node (R26).
    * - R34
      - The Vernier decision was a race that moved by over 40 ps between corners.
      - Serious
@@ -302,8 +307,9 @@ run that covers each finding now, or says why none does yet. What the review tar
      - Scaling only m and t in the slow element gave an LSB of about 8 ps.
      - Serious
      - The slow element scales m, t and y, and every ring node carries the same two tap buffers.
-     - The tap buffers are built (R26, R33). The slow element's y scaling was drawn in the attempt of R24 and
-       not measured, because its rings did not start.
+     - The Vernier rings' second tap buffers are built (R33); the line's and the coarse ring's are not (R26).
+       The slow element's y scaling was drawn in the attempts of R24 and gave slow over fast 1.172 at tt, with t
+       not refilled between passes.
    * - R45
      - A capture at stage 4's catch-up could not see stages 1 to 3.
      - Serious

@@ -23,7 +23,7 @@ the corners, the DLL's pull-in and the fine count's linearity are not met yet (s
                           Vernier pair: start_pulse ─ slow ring (112.5 ps)   start_pulse ─ fast ring (100 ps)
                                         lead_flag, lead_gate and sa_dff per stage ─ fine_counter ─ laps, pattern, halt
  lap counters X (p4) and Y (p2), two-bit Johnson counts, low bits captured on strobe 1 (buffered fine STOP)
- ref ─── io_buf ─┬─ replica line (start_pulse, 7 elements, P1 against P5) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl
+ ref ─── io_buf ─┬─ replica line (start_pulse, 6 elements) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ replica line
                  │                         vctrl ─ low-pass (about 5 kOhm, 2 pF) ─ vctrl_r ─ coarse ring and Vernier pair
                  └─ divide by 4 ─ control clock (625 MHz)
  conversion control (rtl/, co-simulated through d_cosim): c counters, code arithmetic, STOP gate clear,
@@ -34,9 +34,8 @@ The ring element is a handshake stage. Its mux node m is a NAND of the input, th
 its own output, the latch on y is reset by the next element's phase, and a PMOS-triode switch connects a tuning
 capacitor to m. The capacitor is precharged from vdd while the element's input is low, so every pass starts alike.
 Every ring and the replica line are started by a short pulse from start_pulse on the element's injection input.
-Every node of every ring and of the replica line drives two tap buffers, the second a dummy where nothing reads
-it, so that the coarse ring, the fast Vernier ring and the line run at the same element delay. The detector
-compares the line's P1 with P5, four ring elements apart, because P0's edge is shaped by the injection.
+Every node of both Vernier rings drives two tap buffers: the fast ring's second taps feed the counter and the
+slow ring's are dummies, so that no stage carries more than another.
 
 The residue is measured from the sampling instant of the phase samplers. Both one-shots are footed dynamic
 nodes of the same shape: the fine START node fires on the delayed STOP, and the fine STOP node fires on the
@@ -66,21 +65,28 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
 | TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
-| fine count n over residues 60 to 240 ps in 5 ps steps, the real Vernier rings from bench one-shots | 13 of 37 residues more than 1 LSB off, the worst 2.4 LSB, no jump of 4; the count steps a lap 15 to 20 ps early at each stage-4 boundary | `make review-r3` | within 1 of r / 12.5 ps, no jump of 4 |
-| input paths: STOP to the fine START, less START to R and R to the fine STOP | -15.1 ps (0.3 ns interval) and -8.3 ps (1.7 ns), -0.93 LSB on their mean, the input paths' part of N_offset = -5 | `make review-r5` | one fixed value within 5 ps at every corner |
-| fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | 1 at each of 21 points, 200 to 225 ps; reference tap to fine STOP 237 to 263 ps, depending on the steered branch | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
-| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 24, 321, 1015 against T / 12.5 ps = 24, 324, 1032: 0, 3, 17 LSB, no coarse-code error; the coarse ring runs about 1% slower than the replica line | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
-| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit code 135 against 136 (1 LSB), second hit 1744 against 1736 (8 LSB), which names a ring edge one lap after the one the fine stage measured from (one coarse-code error) | `conv_1p7` (CI run of this landing) | 2.816 and 12.416 LSB, no coarse-code error |
-| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.15 mW at tt | `conv_12p9` (CI run of this landing) | 12 mW |
+| fine count n over residues 60 to 240 ps in 5 ps steps, the real Vernier rings from bench one-shots | 3 of 37 residues more than 1 LSB off, the worst 1.4 LSB, whole-LSB offset 0, no jump of 4, with the counter on its own tap buffers (run with the line then read from P1 to P5, lock 0.620 V); before that change 13 of 37, the worst 2.4 LSB, the count stepping a lap 15 to 20 ps early at each stage-4 boundary | `review_r3` (`make review-r3`) | within 1 of r / 12.5 ps, no jump of 4 |
+| input paths: STOP to the fine START, less START to R and R to the fine STOP | +5.4 ps (0.3 ns interval) and +12.2 ps (1.7 ns), +0.70 LSB on their mean, with the edge-accepting STOP gate (run with the line then read from P1 to P5); before it -15.1 and -8.3 ps, -0.93 LSB | `review_r5` (`make review-r5`) | one fixed value within 5 ps at every corner |
+| fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | tt: 1 at each of 21 points, 200 to 225 ps, reference tap to fine STOP 237 to 263 ps depending on the steered branch; ff_cold: 1 at each of the 13 points run, 134 to 143 ps (under the window's 150 ps); ss_hot: no point decides | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
+| STOP gate with STOP held high across its reopening | no false acceptance at tt, ss_hot, ff_cold and the four crossed corners; STOP to stop_s 81.6 to 83.3 ps (tt), 128.6 to 132.6 ps (ss_hot), 55.6 to 56.4 ps (ff_cold) | `stop_gate` | no acceptance without an edge |
+| coarse ring lap against the line between the detector's inputs (P0 to P4) at 0.45, 0.58, 0.75 V | 0.9746, 1.0122, 1.0506 | `ring_line` | within 0.3% |
+| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | previous landing: codes 24, 321, 1015 against T / 12.5 ps = 24, 324, 1032: 0, 3, 17 LSB, no coarse-code error; the coarse ring runs about 1% slower than the replica line | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of the previous landing) | 2.144, 3.944, 8.19 LSB |
+| two hits, conv_1p7 at tt, second STOP 20 ns after the first | previous landing: first hit code 135 against 136 (1 LSB), second hit 1744 against 1736 (8 LSB), which named a ring edge one lap after the one the fine stage measured from (a lap error of the code arithmetic for R = PH3, now mended) | `conv_1p7` (CI run of the previous landing) | 2.816 and 12.416 LSB, no coarse-code error |
+| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | previous landing: 6.15 mW at tt | `conv_12p9` (CI run of the previous landing) | 12 mW |
 
 ## Status
 
-The tree holds the second cut's element, loop and fine stage, with the replica line now read from P1 to P5,
-two tap buffers on every ring and line node, the counter fed from its own taps, an edge-accepting STOP gate,
-the logic's pin loads, and a control that returns to idle after the last hit of a range. The ring's lap
-now lies within 0.25 to 0.53% of the line's P1 to P5 delay at tt (it ran 1% slow when the line was read from
-P0), and the control's Icarus test found and mended a lap error for a reference edge on PH3, the coarse-code
-error that the second hit of `conv_1p7` showed.
+The tree holds the second cut's element, loop and fine stage, with the Vernier rings' nodes carrying two tap
+buffers and the counter fed from its own taps, an edge-accepting STOP gate, the logic's pin loads, and a control
+that returns to idle after the last hit of a range. The counter on its own taps brought the residue sweep at tt
+from 13 to 3 residues of 37 more than 1 LSB off, and the control's Icarus test found and mended a lap error
+for a reference edge on PH3, the coarse-code error that the second hit of `conv_1p7` showed.
+
+The replica line was also read from P1 to P5, with two tap buffers on every node of the line and the coarse
+ring. The open line then matched the ring's lap within 0.25 to 0.53%, but the detector's DOWN on-time is
+trimmed for a line read from P0, so the closed loop held the rings 6 mV fast and every conversion read 7 to
+14 LSB high. The line is read from P0 again, and the coarse ring runs 1.2% slower than it at the lock
+(`doc/failures/replica_line_p1_p5_trimmed_loop.rst`).
 
 The third plan's blocks were each attempted and missed their benches, so none of them is in the tree yet.
 Each attempt is kept in the repository's history and recorded in `doc/failures/`:
