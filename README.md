@@ -52,8 +52,8 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | locked vctrl of the replica line | 0.581 V | lock search of `vernier_lsb` | mid-range of about 0.2 to 0.95 V |
 | first pass against tenth lap of the coarse ring at 0.30, 0.58, 0.90 V | 1.0010, 1.0017, 0.9992 (ff_cold at 0.30 V: 1.0006) | `ring_start` | within 1% |
 | reset delay t_r at ff_cold, 0.30 V | 32 ps | a waveform run of the coarse ring made while sizing, not kept as a bench | at least 30 ps |
-| fine LSB with the replica's lock | 12.56 ps, slow over fast 1.1241, fast over replica 1.0120 | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 1% |
-| fine LSB of the Vernier core alone | 12.40 ps at tt; no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
+| fine LSB with the replica's lock | 12.66 ps, slow over fast 1.1222, fast over replica 1.0362: the Vernier nodes carry two tap buffers and the line's one (before the second taps: 12.56 ps, 1.1241, 1.0120) | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 0.3% |
+| fine LSB of the Vernier core alone | 12.20 ps at tt (fast lap 399.98 ps at 0.615 V, slow over fast 1.122); no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
 | OTA phase margin in the loop, -20 and 85 C, with the rings' low-pass as its load | 84.4 and 122.3 deg (tt), 94.9 and 131.7 (ss_hot), 83.2 and 127.4 (ff_cold); where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at a fixed vctrl | `ota_loop` (runs made while designing) | at least 60 deg |
 | OTA output range, -20 and 85 C | 0.19 to 0.95 and 0.25 to 0.93 V (tt), 0.17 to 0.88 and 0.23 to 0.84 V (ss_hot), 0.21 to 1.03 and 0.27 to 1.02 V (ff_cold) | `ota_loop` (CI run of this landing) | 0.30 V to vdd - 0.30 V |
@@ -161,6 +161,9 @@ Measured on this machine, one thread per ngspice run, at tt.
 |---|---|
 | `replica_line` | about 35 s |
 | `replica_laps` | about 95 s |
+| `stop_gate` | about 1 min |
+| `ring_line`, three control voltages | about 2.5 min |
+| the control's Icarus test in `make test` | under 1 s |
 | `ring_start` | about 80 s |
 | `vernier_rings` | about 93 s |
 | `vernier_lsb`, `vernier_core_lsb` (lock search of five runs and the rings) | about 4.5 min |
