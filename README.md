@@ -70,9 +70,9 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | tt: 1 at each of 21 points, 200 to 225 ps, reference tap to fine STOP 237 to 263 ps depending on the steered branch; ff_cold: 1 at each of the 13 points run, 134 to 143 ps (under the window's 150 ps); ss_hot: no point decides | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
 | STOP gate with STOP held high across its reopening | no false acceptance at tt, ss_hot, ff_cold and the four crossed corners; STOP to stop_s 81.6 to 83.3 ps (tt), 128.6 to 132.6 ps (ss_hot), 55.6 to 56.4 ps (ff_cold) | `stop_gate` | no acceptance without an edge |
 | coarse ring lap against the line between the detector's inputs (P0 to P4) at 0.45, 0.58, 0.75 V | 0.9746, 1.0122, 1.0506 | `ring_line` | within 0.3% |
-| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | previous landing: codes 24, 321, 1015 against T / 12.5 ps = 24, 324, 1032: 0, 3, 17 LSB, no coarse-code error; the coarse ring runs about 1% slower than the replica line | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of the previous landing) | 2.144, 3.944, 8.19 LSB |
-| two hits, conv_1p7 at tt, second STOP 20 ns after the first | previous landing: first hit code 135 against 136 (1 LSB), second hit 1744 against 1736 (8 LSB), which named a ring edge one lap after the one the fine stage measured from (a lap error of the code arithmetic for R = PH3, now mended) | `conv_1p7` (CI run of the previous landing) | 2.816 and 12.416 LSB, no coarse-code error |
-| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | previous landing: 6.15 mW at tt | `conv_12p9` (CI run of the previous landing) | 12 mW |
+| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 34, 322, 1022 against T / 12.5 ps = 24, 324, 1032: 10, 2, 10 LSB; conv_0p3 has one coarse-code error (the sample clock crossed 3 ps after PH3's edge, fine select steered PH4 and the logic later read PH3 high); the coarse ring runs 1.2% slower than the replica line (the previous landing gave 24, 321, 1015) | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
+| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit 142 against 136 (6 LSB), second hit 1714 against 1736 (22 LSB), no coarse-code error; the previous landing gave 135 and 1744, the second naming a ring edge one lap late (the lap error for R = PH3, now mended) | `conv_1p7` (CI run of this landing) | 2.816 and 12.416 LSB, no coarse-code error |
+| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.57 mW at tt (6.15 mW in the previous landing, before the Vernier nodes' second tap buffers) | `conv_12p9` (CI run of this landing) | 12 mW |
 
 ## Status
 
@@ -182,13 +182,13 @@ Measured on this machine, one thread per ngspice run, at tt.
 | whole circuit with the logic, first 1.5 ns, by hand | 127 s: 3120 time points, 3.0 Newton iterations a point, 41 ms a point, nearly all of it device load (1046 MOSFETs) |
 | `conv_4p05` at tt, the conversion run alone | about 26 min to 16.5 ns with the logic (run by hand; before the co-simulation fix it never finished, see `doc/failures/cosim_wide_port.rst`) |
 | the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
-| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 7 minutes) | conv_0p3 1045 s, conv_4p05 1267 s, conv_12p9 2083 s, conv_1p7 2729 s |
-| `dll_lock` closed loop in that run | 1396 s (tt), 1398 s (ff_cold) |
+| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 6 minutes) | conv_0p3 700 s, conv_4p05 935 s, conv_12p9 1317 s, conv_1p7 1703 s |
+| `dll_lock` closed loop in that run | 891 s (tt), 870 s (ff_cold) |
 
-The `.ci/run` on a clean clone of this landing took about 64 minutes of wall time on 8 cores (3587 s in the
-tdc configuration's rows) and ended with SIGNOFF OPEN for both configurations; its longest run was `conv_1p7`
-at tt (about 54 minutes with its lock search and the DLL's start). The conversion benches' limits are 45 to
-100 minutes (`signoff/tdc.toml`), sized from the run times above.
+The `.ci/run` on a clean clone of this landing (commit 3f0abc6, with an empty HOME) took about 45 minutes of
+wall time on 8 cores (2317 s in the tdc configuration's rows, 198 s in the Vernier core's) and ended with
+SIGNOFF OPEN for both configurations; its longest run was `conv_1p7` at tt. The conversion benches' limits
+are 45 to 100 minutes (`signoff/tdc.toml`), sized from the run times above.
 
 ## Layout of the repository
 
