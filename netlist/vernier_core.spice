@@ -29,7 +29,7 @@ xtf3 fn3 f3 vdd vss tap_buffer
 xtf4 fn4 f4 vdd vss tap_buffer
 
 * Second tap buffers: the fast ones feed the counter, the slow ones are dummies, so that no node of either
-* ring carries more than the others and the replica line
+* ring carries more than the others
 xts1c sn1 s1c vdd vss tap_buffer
 xts2c sn2 s2c vdd vss tap_buffer
 xts3c sn3 s3c vdd vss tap_buffer

@@ -103,13 +103,6 @@ def test_reference_edge_rejects_a_broken_ring():
         codes.reference_edge(RING[:3], 1.5e-9)
 
 
-def test_coarse_error_one_element_either_way():
-    # R measured at edge 11; the code names edge 11, 10 or 12
-    assert not codes.is_coarse_error(67, 13, 8, RING, 2.0e-9)
-    assert codes.is_coarse_error(67 - 8, 13, 8, RING, 2.0e-9)
-    assert codes.is_coarse_error(67 + 8, 13, 8, RING, 2.0e-9)
-
-
 def test_value_at_a_time():
     changes = codes.read_vcd(VCD)
     assert codes.value_at(changes, "code0_0", 0.5e-12) == "0"

@@ -109,7 +109,3 @@ def reference_edge(phase_edges, when):
         raise ValueError(f"{when:.6g} s lies outside the ring's edges")
     return nearest + 1
 
-
-def is_coarse_error(code, n, offset, phase_edges, reference_time):
-    """A conversion whose code names another ring edge than the one the fine stage measured from."""
-    return coarse_count(code, n, offset) != reference_edge(phase_edges, reference_time)
