@@ -15,18 +15,18 @@ C {iopin.sym} -400 -320 0 0 {name=p7 lab=vss}
 T {MN12 opens the pull-down of qb while rn is low, so MP11 sets qb without a fight at either clock level.
 Release rn while clk is low, because a y left high by the last sample pulls qb low at the release.
 Stages 2 and 3 keep separate clocked feet. A shared foot lets the precharged y charge a low qb.} -400 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-T {stack of two, sets x within a 200 ps low phase} 45 -360 0 0 0.2 0.2 {}
+T {twice MP2, so x rises soon after a falling d} 45 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd}
-T {as MP1} 45 -60 0 0 0.2 0.2 {}
+T {clock device, kept small for the phase's load} 45 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=x}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=d}
@@ -81,15 +81,15 @@ C {lab_pin.sym} 780 900 0 0 {name=l46 lab=rn}
 C {lab_pin.sym} 820 930 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 820 900 0 0 {name=l48 lab=vss}
 T {reset opens the stack} 845 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP9 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=qb}
 C {lab_pin.sym} 1220 30 0 0 {name=l39 lab=q}
 C {lab_pin.sym} 1220 0 0 0 {name=l40 lab=vdd}
-T {drives a capture or the next bit} 1245 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MN10 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak on purpose: a rising q comes late, which widens the capture window} 1245 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MN10 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=q}
 C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=qb}
 C {lab_pin.sym} 1220 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=vss}
-T {half of MP9} 1245 240 0 0 0.2 0.2 {}
+T {strong, so a falling q settles early} 1245 240 0 0 0.2 0.2 {}

@@ -319,10 +319,10 @@ run that covers each finding now, or says why none does yet. What the review tar
    * - R46
      - The lap capture's delay fell under its lower bound.
      - Serious
-     - D_total about 250 ps at tt, tracking the corner.
-     - Not met: ``review-r2`` at ff_cold (20 ps steps) gives 134 to 143 ps from the counted phase to strobe 1,
-       under the 150 ps lower bound there. At ss_hot the bench's phase pulses reach only about 0.73 V at the
-       samplers, so no point decides.
+     - Counters on delay cells of their own, b1 buffered to the logic, a skewed TSPC output stage, the captures
+       one clock buffer after strobe 1.
+     - ``lap_capture``: setup and hold margins 150.8 and 60.5 ps at tt, 97.8 and 142.9 ps at ff_cold; Y does
+       not count at ss_hot. ``conv_1p27`` and ``conv_1p47`` at tt.
    * - R47
      - Behind the analog switch the band only scales the tuning.
      - Serious

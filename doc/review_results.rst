@@ -23,10 +23,11 @@ from the schematic.
        corner's supply.
 
        At ff_cold (``STEP=20``, stopped after 13 of the 21 points): one fine STOP edge at each point, 134 to
-       143 ps from the counted phase to strobe 1, under the 150 ps lower bound of the capture window there
-       (R46), and 229 to 238 ps from the reference tap to strobe 1. At ss_hot no point decides: the bench's
-       phase pulses reach only about 0.73 V at the sampler inputs, all four samplers read 0 and no fine STOP
-       edge comes. Both runs were made without the logic's pin loads of R42 in the bench.
+       143 ps from the counted phase to strobe 1, and 229 to 238 ps from the reference tap to strobe 1. At
+       ss_hot no point decides: the bench's phase pulses reach only about 0.73 V at the sampler inputs, all four
+       samplers read 0 and no fine STOP edge comes. Both runs were made without the logic's pin loads of R42 in
+       the bench, and before the capture flip-flops moved from strobe 1 to a clock buffer of their own. The lap
+       capture's window is judged by the ``lap_capture`` bench, not by this target.
    * - ``review-r3``
      - R3, R13: the fine count against the residue, with the real Vernier rings
      - Run (``make review-r3``), output in ``doc/review/r3_tt.txt``: the fine stage from its one-shots (bench

@@ -47,11 +47,11 @@ xcnt f1c f2c f3c f4c lead1 lead2 lead3 lead4 clr laps0 laps1 laps2 pat1 pat2 pat
 + vdd vss fine_counter
 
 * Buffer both one-shot outputs alike
-* The hit buffer carries a dummy equal to the four capture clocks on strobe 1.
+* The hit buffer carries a dummy equal to the capture clock buffer on strobe 1.
 xbstop fstop strobe1 vdd vss logic_buf
 xbstart fstart hit vdd vss logic_buf
 xw9 strobe1 vss cparasitic c=10f
 xw10 hit vss cparasitic c=10f
-xdummy hit vss cparasitic c=20f
+xdummy hit vss cparasitic c=4f
 
 .ends

@@ -22,7 +22,8 @@ the corners, the DLL's pull-in and the fine count's linearity are not met yet (s
                                                                    │                          │
                           Vernier pair: start_pulse ─ slow ring (112.5 ps)   start_pulse ─ fast ring (100 ps)
                                         lead_flag, lead_gate and sa_dff per stage ─ fine_counter ─ laps, pattern, halt
- lap counters X (p4) and Y (p2), two-bit Johnson counts, low bits captured on strobe 1 (buffered fine STOP)
+ lap counters X (PH4) and Y (PH2), each behind a delay cell of its own, two-bit Johnson counts, low bits
+ captured one clock buffer after strobe 1 (buffered fine STOP), b1 to the logic through a tap buffer
  ref ─── io_buf ─┬─ replica line (start_pulse, 6 elements) ─ pfd ─ charge_pump ─ ota_fc (integrator) ─ vctrl ─ replica line
                  │                         vctrl ─ low-pass (about 5 kOhm, 2 pF) ─ vctrl_r ─ coarse ring and Vernier pair
                  └─ divide by 4 ─ control clock (625 MHz)
@@ -61,13 +62,15 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
 | pump UP against DOWN charge at equal inputs | -11.6% at tt after the DOWN on-time trim (-1.47% before); the bench holds the virtual ground at 0.589 V, not at vref, so it does not show the closed loop's balance | `pump` | within 0.5% |
 | closed DLL | tt from the shortest delay: overshoots to 492 ps at 64 ns, 414 to 423 ps at the end of the 101 ns run, one P0 pulse per period (without the rings' low-pass: locked in 45.5 ns, 0.11 ps); tt from its own lock point, free: 400.1 to 400.5 ps from 12 to 30 ns | `dll_lock`; a free run of the loop (scratch deck) | lock within 300 ns, within 2 ps |
-| sampler clock to q, 30 ps separation, rising and falling d | 87 and 168 ps (tt), 149 and 268 ps (ss_hot), 60 and 116 ps (ff_cold) | `sampler` | 60 ps at ss_hot |
+| sampler clock to q, 30 ps separation, rising and falling d | 88.5 and 170.9 ps (tt), 151.5 and 258.1 ps (ss_hot), 61.1 and 116.0 ps (ff_cold); at ss_hot a falling d 1 ps before the clock is not resolved by the end of the run | `sampler` | 60 ps at ss_hot |
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
-| TSPC flip-flop at 2.5 GHz, clock to q rising and falling | 88 and 163 ps (tt), 145 and 251 ps (ss_hot), 59 and 110 ps (ff_cold) | `tspc` | works at 2.5 GHz |
+| TSPC flip-flop at 2.5 GHz, clock to q rising and falling, output stage skewed so that a rising q comes late and a falling q early | 148 and 152 ps (tt), 242 and 234 ps (ss_hot), 96 and 103 ps (ff_cold) | `tspc` | works at 2.5 GHz |
+| lap capture: the read counter's last change before the capture clock and its next change after it, beyond the capture flip-flop's flip points, with R on the count that drops b1 (PH2, PH4) and on the phase after it | tt: 150.8 ps before, 60.5 ps after, flip points 57.9 ps (falling d) and -45.0 ps (rising d), counted phase to capture clock 368 to 434 ps; ff_cold: 97.8 and 142.9 ps, flip points 36.1 and -28.5 ps, 239 to 322 ps; every captured word right at both; ss_hot: the bench's PH2 pulse, 133 ps wide at half the supply after its tap driver, leaves the counter's delay cell at 0.60 V, so Y does not count | `lap_capture` | at least 0 ps, no wrong word |
+| conversions whose R drops the read counter's b1 | 1.27 ns (R is PH2, Y's fourth count): code 104 against 101.6, 2.4 LSB; 1.47 ns (R is PH4, X's fourth count): 119 against 117.6, 1.4 LSB; no coarse-code error. Before the lap capture's mend: 200 and 216, each naming a ring edge three laps late | `conv_1p27`, `conv_1p47` | 2.61 and 2.71 LSB, no coarse-code error |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
 | fine count n over residues 60 to 240 ps in 5 ps steps, the real Vernier rings from bench one-shots | 3 of 37 residues more than 1 LSB off, the worst 1.4 LSB, whole-LSB offset 0, no jump of 4, with the counter on its own tap buffers (run with the line then read from P1 to P5, lock 0.620 V); before that change 13 of 37, the worst 2.4 LSB, the count stepping a lap 15 to 20 ps early at each stage-4 boundary | `review_r3` (`make review-r3`) | within 1 of r / 12.5 ps, no jump of 4 |
 | input paths: STOP to the fine START, less START to R and R to the fine STOP | +5.4 ps (0.3 ns interval) and +12.2 ps (1.7 ns), +0.70 LSB on their mean, with the edge-accepting STOP gate (run with the line then read from P1 to P5); before it -15.1 and -8.3 ps, -0.93 LSB | `review_r5` (`make review-r5`) | one fixed value within 5 ps at every corner |
-| fine STOP edges per STOP and counted phase to strobe 1, STOP swept over a lap in 20 ps steps | tt: 1 at each of 21 points, 200 to 225 ps, reference tap to fine STOP 237 to 263 ps depending on the steered branch; ff_cold: 1 at each of the 13 points run, 134 to 143 ps (under the window's 150 ps); ss_hot: no point decides | `make review-r2 STEP=20` | exactly 1, inside the counters' window |
+| fine STOP edges per STOP and delayed reference phase to strobe 1, STOP swept over a lap in 20 ps steps (run before the capture flip-flops left strobe 1) | tt: 1 at each of 21 points, 200 to 225 ps, reference tap to fine STOP 237 to 263 ps depending on the steered branch; ff_cold: 1 at each of the 13 points run, 134 to 143 ps; ss_hot: no point decides | `make review-r2 STEP=20` | exactly 1 |
 | STOP gate with STOP held high across its reopening | no false acceptance at tt, ss_hot, ff_cold and the four crossed corners; STOP to stop_s 81.6 to 83.3 ps (tt), 128.6 to 132.6 ps (ss_hot), 55.6 to 56.4 ps (ff_cold) | `stop_gate` | no acceptance without an edge |
 | coarse ring lap against the line between the detector's inputs (P0 to P4) at 0.45, 0.58, 0.75 V | 0.9746, 1.0122, 1.0506 | `ring_line` | within 0.3% |
 | whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 34, 322, 1022 against T / 12.5 ps = 24, 324, 1032: 10, 2, 10 LSB; conv_0p3 has one coarse-code error (the sample clock crossed 3 ps after PH3's edge, fine select steered PH4 and the logic later read PH3 high); the coarse ring runs 1.2% slower than the replica line (the previous landing gave 24, 321, 1015) | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
@@ -87,6 +90,13 @@ ring. The open line then matched the ring's lap within 0.25 to 0.53%, but the de
 trimmed for a line read from P0, so the closed loop held the rings 6 mV fast and every conversion read 7 to
 14 LSB high. The line is read from P0 again, and the coarse ring runs 1.2% slower than it at the lock
 (`doc/failures/replica_line_p1_p5_trimmed_loop.rst`).
+
+The lap capture was mended after conversions whose reference edge is the count that takes the read counter's
+b1 from 1 to 0 named a lap three laps late (`doc/failures/lap_capture_b1_race.rst`). Each counter now takes its
+phase through a delay cell of its own, b1 reaches the logic through a tap buffer, the TSPC flip-flop's output
+stage is skewed so that a falling q comes early and a rising q late, and the capture flip-flops have a clock
+buffer of their own after strobe 1. `lap_capture` shows the margins at tt and ff_cold. At ss_hot the counters
+do not count, because the delay cells lose the phase pulses there.
 
 The third plan's blocks were each attempted and missed their benches, so none of them is in the tree yet.
 Each attempt is kept in the repository's history and recorded in `doc/failures/`:
@@ -184,6 +194,8 @@ Measured on this machine, one thread per ngspice run, at tt.
 | the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
 | conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 6 minutes) | conv_0p3 700 s, conv_4p05 935 s, conv_12p9 1317 s, conv_1p7 1703 s |
 | `dll_lock` closed loop in that run | 891 s (tt), 870 s (ff_cold) |
+| `lap_capture`, 22 runs (the capture flip-flop's two flip-point searches and four captures) | about 27 min at tt and 22 min at ff_cold with five other runs beside it; at ss_hot it stops after its first run |
+| `conv_1p27`, `conv_1p47` at tt, the conversion run alone, with three other conversions beside them | 1171 s and 1275 s |
 
 The `.ci/run` on a clean clone of this landing (commit 3f0abc6, with an empty HOME) took about 45 minutes of
 wall time on 8 cores (2317 s in the tdc configuration's rows, 198 s in the Vernier core's) and ended with
