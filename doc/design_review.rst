@@ -273,8 +273,8 @@ run that covers each finding now, or says why none does yet. What the review tar
      - The STOP gate accepted a level.
      - Serious
      - Acceptance on an edge, re-armed only after STOP low.
-     - ``stop_gate`` with STOP held across the reopening: no false acceptance at tt, ss_hot, ff_cold and the
-       four crossed corners.
+     - ``stop_gate`` with STOP held across the reopening after a hit: no false acceptance at tt, ss_hot, ff_cold
+       and the four crossed corners.
    * - R39
      - N_offset was fitted on the intervals that judge it.
      - Serious

@@ -4,10 +4,11 @@ module tdc_ctl_cosim #(
   // N_offset in LSB: the fixed part of the code that the input paths and the fine count's zero leave.
   // Set from the whole-circuit runs at tt on the schematic: with N_offset = 8, conv_0p3 gave code 11
   // against 24 and conv_12p9 gave 1019 against 1032, both 13 LSB low, so N_offset = 8 - 13 = -5. Those
-  // runs started the DLL with an empty replica line; from the settled loop conv_0p3 gives 24 against 24
-  // with it. The input paths gave -0.9 LSB of it (review_r5 at tt) before the edge-accepting STOP gate, and
-  // +0.7 LSB with that gate and the line then read from P1 to P5; the rest is not split further (the residue
-  // sweep with the real rings, review_r3, reads no whole-LSB offset).
+  // runs started the DLL with an empty replica line. From the settled loop, conv_0p3 gives 34 against 24
+  // with N_offset = -5 at tt (CI run of this landing), so the 0.3 ns row reads 10 LSB high. Of the fixed
+  // part, the input paths gave -0.9 LSB (review_r5 at tt) before the edge-accepting STOP gate, and +0.7 LSB
+  // with that gate and the line then read from P1 to P5; the rest is not split further (the residue sweep
+  // with the real rings, review_r3, reads no whole-LSB offset).
   parameter int N_OFFSET = -5,
   // A whole-circuit bench starts the DLL at its lock in the band that its own search found, so the
   // control's band search is taken as done with that band; -1 runs the search from reset

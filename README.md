@@ -71,7 +71,7 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine count n over residues 60 to 240 ps in 5 ps steps, the real Vernier rings from bench one-shots | 3 of 37 residues more than 1 LSB off, the worst 1.4 LSB, whole-LSB offset 0, no jump of 4, with the counter on its own tap buffers (run with the line then read from P1 to P5, lock 0.620 V); before that change 13 of 37, the worst 2.4 LSB, the count stepping a lap 15 to 20 ps early at each stage-4 boundary | `review_r3` (`make review-r3`) | within 1 of r / 12.5 ps, no jump of 4 |
 | input paths: STOP to the fine START, less START to R and R to the fine STOP | +5.4 ps (0.3 ns interval) and +12.2 ps (1.7 ns), +0.70 LSB on their mean, with the edge-accepting STOP gate (run with the line then read from P1 to P5); before it -15.1 and -8.3 ps, -0.93 LSB | `review_r5` (`make review-r5`) | one fixed value within 5 ps at every corner |
 | fine STOP edges per STOP and delayed reference phase to strobe 1, STOP swept over a lap in 20 ps steps (run before the capture flip-flops left strobe 1) | tt: 1 at each of 21 points, 200 to 225 ps, reference tap to fine STOP 237 to 263 ps depending on the steered branch; ff_cold: 1 at each of the 13 points run, 134 to 143 ps; ss_hot: no point decides | `make review-r2 STEP=20` | exactly 1 |
-| STOP gate with STOP held high across its reopening | no false acceptance at tt, ss_hot, ff_cold and the four crossed corners; STOP to stop_s 81.6 to 83.3 ps (tt), 128.6 to 132.6 ps (ss_hot), 55.6 to 56.4 ps (ff_cold) | `stop_gate` | no acceptance without an edge |
+| STOP gate with STOP held high across its reopening after a hit | no false acceptance at tt, ss_hot, ff_cold and the four crossed corners; STOP to stop_s 81.6 to 83.3 ps (tt), 128.6 to 132.6 ps (ss_hot), 55.6 to 56.4 ps (ff_cold) | `stop_gate` | no acceptance without an edge |
 | coarse ring lap against the line between the detector's inputs (P0 to P4) at 0.45, 0.58, 0.75 V | 0.9746, 1.0122, 1.0506 | `ring_line` | within 0.3% |
 | whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 34, 322, 1022 against T / 12.5 ps = 24, 324, 1032: 10, 2, 10 LSB; conv_0p3 has one coarse-code error (the sample clock crossed 3 ps after PH3's edge, fine select steered PH4 and the logic later read PH3 high); the coarse ring runs 1.2% slower than the replica line (the previous landing gave 24, 321, 1015) | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
 | two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit 142 against 136 (6 LSB), second hit 1714 against 1736 (22 LSB), no coarse-code error; the previous landing gave 135 and 1744, the second naming a ring edge one lap late (the lap error for R = PH3, now mended) | `conv_1p7` (CI run of this landing) | 2.816 and 12.416 LSB, no coarse-code error |
@@ -136,10 +136,10 @@ Bad inputs have these defined results, and none of them changes a stored code:
 
 | input | result |
 |---|---|
-| STOP before START, or after the range | the STOP gate is shut (the START latch is not set), so the STOP changes nothing |
+| STOP before START, or after the range | the STOP gate is shut (the START latch is not set), so the STOP changes nothing. A STOP that is still high when START opens the gate is accepted as a hit at START. |
 | a second START while a range runs | the START latch is already set, so the START changes nothing |
 | a STOP in the dead time, or a third STOP | the accepted STOP is still held in the gate until the logic has stored the hit, so the STOP gives no new edge |
-| a STOP held high across the gate's reopening | not a hit: the gate re-arms only once it has seen STOP low after its clear |
+| a STOP held high across the gate's reopening after a hit | not a hit: the gate re-arms only once it has seen STOP low after its clear |
 | the last hit of a range (the second hit, a hit at the range end, a hit dropped past 8191) | the control stops the ring, clears the gate and returns to idle, so the next START converts |
 | a START still high when the latch is re-armed | ignored: the latch sets only on a rising edge that follows its re-arming |
 | a hit whose full code is past 8191 | dropped, and the range ends |
