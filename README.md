@@ -56,26 +56,26 @@ made while designing (`signoff sim ... --corner C`). None of them is signed off.
 | fine LSB with the replica's lock | 12.66 ps, slow over fast 1.1222, fast over replica 1.0362: the Vernier nodes carry two tap buffers and the line's one (before the second taps: 12.56 ps, 1.1241, 1.0120) | `vernier_lsb` | 12.0 to 13.0 ps, 1.125 within 0.4%, 0.3% |
 | fine LSB of the Vernier core alone | 12.20 ps at tt (fast lap 399.98 ps at 0.615 V, slow over fast 1.122); no 400 ps fast lap inside the OTA's range at ss_hot and ff_cold | `vernier_core_lsb` | 12.0 to 13.0 ps |
 | replica line reach at the OTA's limits | ss_hot: the shaping element skips reference edges at 0.78 V; ff_cold: 387.7 ps at 0.30 V | `replica_laps`, `replica_line` | at most 340 ps, at least 440 ps |
-| OTA phase margin in the loop, -20 and 85 C, with the rings' low-pass as its load | 84.4 and 122.3 deg (tt), 94.9 and 131.7 (ss_hot), 83.2 and 127.4 (ff_cold); where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at a fixed vctrl | `ota_loop` (runs made while designing) | at least 60 deg |
+| OTA phase margin in the loop, -20 and 85 C, with the rings' low-pass as its load | 84.4 and 122.3 deg (tt), 94.9 and 131.7 (ss_hot), 83.2 and 127.4 (ff_cold); where the line cannot lock (ss_hot, ff_cold at -20 C) the loop is taken at a fixed vctrl | `ota_loop` (CI run of this landing) | at least 60 deg |
 | OTA output range, -20 and 85 C | 0.19 to 0.95 and 0.25 to 0.93 V (tt), 0.17 to 0.88 and 0.23 to 0.84 V (ss_hot), 0.21 to 1.03 and 0.27 to 1.02 V (ff_cold) | `ota_loop` (CI run of this landing) | 0.30 V to vdd - 0.30 V |
-| bias start-up at -20 and 85 C | 5.05 and 6.48 ns (tt), 6.98 and 8.82 ns (ss_hot) | `bias_start` | 100 ns |
+| bias start-up at -20 and 85 C | 5.25 and 6.72 ns (tt), 7.29 and 9.17 ns (ss_hot), 4.10 and 5.30 ns (ff_cold) | `bias_start` (CI run of this landing) | 100 ns |
 | detector reset width | 118 ps (tt), 183 ps (ss_hot) | `pump` | at most 55 ps at ss |
 | pump UP against DOWN charge at equal inputs | -11.6% at tt after the DOWN on-time trim (-1.47% before); the bench holds the virtual ground at 0.589 V, not at vref, so it does not show the closed loop's balance | `pump` | within 0.5% |
 | closed DLL | tt from the shortest delay: overshoots to 492 ps at 64 ns, 414 to 423 ps at the end of the 101 ns run, one P0 pulse per period (without the rings' low-pass: locked in 45.5 ns, 0.11 ps); tt from its own lock point, free: 400.1 to 400.5 ps from 12 to 30 ns | `dll_lock`; a free run of the loop (scratch deck) | lock within 300 ns, within 2 ps |
 | sampler clock to q, 30 ps separation, rising and falling d | 88.5 and 170.9 ps (tt), 151.5 and 258.1 ps (ss_hot), 61.1 and 116.0 ps (ff_cold); at ss_hot a falling d 1 ps before the clock is not resolved by the end of the run | `sampler` | 60 ps at ss_hot |
 | one Vernier stage's decision point (lead at which it reads a lead) | 4 to 6 ps (tt), -4 to -2 ps (ff_cold), none up to 40 ps (ss_hot) | `lead_stage` | 0 to 6 ps |
 | TSPC flip-flop at 2.5 GHz, clock to q rising and falling, output stage skewed so that a rising q comes late and a falling q early | 148 and 152 ps (tt), 242 and 234 ps (ss_hot), 96 and 103 ps (ff_cold) | `tspc` | works at 2.5 GHz |
-| lap capture: the read counter's last change before the capture clock and its next change after it, beyond the capture flip-flop's flip points, with R on the count that drops b1 (PH2, PH4) and on the phase after it | tt: 150.8 ps before, 60.5 ps after, flip points 57.9 ps (falling d) and -45.0 ps (rising d), counted phase to capture clock 368 to 434 ps; ff_cold: 97.8 and 142.9 ps, flip points 36.1 and -28.5 ps, 239 to 322 ps; every captured word right at both; ss_hot: the bench's PH2 pulse, 133 ps wide at half the supply after its tap driver, leaves the counter's delay cell at 0.60 V, so Y does not count | `lap_capture` | at least 0 ps, no wrong word |
-| conversions whose R drops the read counter's b1 | 1.27 ns (R is PH2, Y's fourth count): code 104 against 101.6, 2.4 LSB; 1.47 ns (R is PH4, X's fourth count): 119 against 117.6, 1.4 LSB; no coarse-code error. Before the lap capture's mend: 200 and 216, each naming a ring edge three laps late | `conv_1p27`, `conv_1p47` | 2.61 and 2.71 LSB, no coarse-code error |
+| lap capture: the read counter's last change before the capture clock and its next change after it, beyond the capture flip-flop's flip points, with R on the count that drops b1 (PH2, PH4) and on the phase after it | tt: 150.8 ps before, 60.5 ps after, flip points 57.9 ps (falling d) and -45.0 ps (rising d), counted phase to capture clock 368 to 434 ps; ff_cold: 97.8 and 142.9 ps, flip points 36.1 and -28.5 ps, 239 to 322 ps; every captured word right at both; ss_hot: the bench's PH2 pulse, 133 ps wide at half the supply after its tap driver, leaves the counter's delay cell at 0.60 V, so Y does not count | `lap_capture` (CI run of this landing) | at least 0 ps, no wrong word |
+| conversions whose R drops the read counter's b1 | 1.27 ns (R is PH2, Y's fourth count): code 104 against 101.6, 2.4 LSB; 1.47 ns (R is PH4, X's fourth count): 119 against 117.6, 1.4 LSB; no coarse-code error. Before the lap capture's mend: 200 and 216, each naming a ring edge three laps late | `conv_1p27`, `conv_1p47` (CI run of this landing) | 2.61 and 2.71 LSB, no coarse-code error |
 | fine count n over residues 60 to 240 ps in 5 ps steps, bench sources in place of the rings | about 3 codes high, one jump of 4 (105 to 110 ps) | `lead_sweep` | within 1 of r / 12.5 ps, no jump of 4 |
 | fine count n over residues 60 to 240 ps in 5 ps steps, the real Vernier rings from bench one-shots | 3 of 37 residues more than 1 LSB off, the worst 1.4 LSB, whole-LSB offset 0, no jump of 4, with the counter on its own tap buffers (run with the line then read from P1 to P5, lock 0.620 V); before that change 13 of 37, the worst 2.4 LSB, the count stepping a lap 15 to 20 ps early at each stage-4 boundary | `review_r3` (`make review-r3`) | within 1 of r / 12.5 ps, no jump of 4 |
 | input paths: STOP to the fine START, less START to R and R to the fine STOP | +5.4 ps (0.3 ns interval) and +12.2 ps (1.7 ns), +0.70 LSB on their mean, with the edge-accepting STOP gate (run with the line then read from P1 to P5); before it -15.1 and -8.3 ps, -0.93 LSB | `review_r5` (`make review-r5`) | one fixed value within 5 ps at every corner |
 | fine STOP edges per STOP and delayed reference phase to strobe 1, STOP swept over a lap in 20 ps steps (run before the capture flip-flops left strobe 1) | tt: 1 at each of 21 points, 200 to 225 ps, reference tap to fine STOP 237 to 263 ps depending on the steered branch; ff_cold: 1 at each of the 13 points run, 134 to 143 ps; ss_hot: no point decides | `make review-r2 STEP=20` | exactly 1 |
 | STOP gate with STOP held high across its reopening after a hit | no false acceptance at tt, ss_hot, ff_cold and the four crossed corners; STOP to stop_s 81.6 to 83.3 ps (tt), 128.6 to 132.6 ps (ss_hot), 55.6 to 56.4 ps (ff_cold) | `stop_gate` | no acceptance without an edge |
 | coarse ring lap against the line between the detector's inputs (P0 to P4) at 0.45, 0.58, 0.75 V | 0.9746, 1.0122, 1.0506 | `ring_line` | within 0.3% |
-| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 34, 322, 1022 against T / 12.5 ps = 24, 324, 1032: 10, 2, 10 LSB; conv_0p3 has one coarse-code error (the sample clock crossed 3 ps after PH3's edge, fine select steered PH4 and the logic later read PH3 high); the coarse ring runs 1.2% slower than the replica line (the previous landing gave 24, 321, 1015) | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
-| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit 142 against 136 (6 LSB), second hit 1714 against 1736 (22 LSB), no coarse-code error; the previous landing gave 135 and 1744, the second naming a ring edge one lap late (the lap error for R = PH3, now mended) | `conv_1p7` (CI run of this landing) | 2.816 and 12.416 LSB, no coarse-code error |
-| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.57 mW at tt (6.15 mW in the previous landing, before the Vernier nodes' second tap buffers) | `conv_12p9` (CI run of this landing) | 12 mW |
+| whole conversion at tt: conv_0p3, conv_4p05, conv_12p9 | codes 34, 324, 1022 against T / 12.5 ps = 24, 324, 1032: 10, 0, 10 LSB; conv_0p3 has one coarse-code error (the sample clock crossed 3 ps after PH3's edge, fine select steered PH4 and the logic later read PH3 high); the coarse ring runs 1.2% slower than the replica line (the previous landing gave 34, 322, 1022) | `conv_0p3`, `conv_4p05`, `conv_12p9` (CI run of this landing) | 2.144, 3.944, 8.19 LSB |
+| two hits, conv_1p7 at tt, second STOP 20 ns after the first | first hit 142 against 136 (6 LSB), second hit 1712 against 1736 (24 LSB), no coarse-code error; the previous landing gave 142 and 1714 | `conv_1p7` (CI run of this landing) | 2.816 and 12.416 LSB, no coarse-code error |
+| mean supply power, START to the last valid code of a 12.9 ns conversion, DLL running | 6.94 mW at tt (6.57 mW in the previous landing, before the counters' own delay cells, their dummies and the capture clock buffer) | `conv_12p9` (CI run of this landing) | 12 mW |
 
 ## Status
 
@@ -192,15 +192,16 @@ Measured on this machine, one thread per ngspice run, at tt.
 | whole circuit with the logic, first 1.5 ns, by hand | 127 s: 3120 time points, 3.0 Newton iterations a point, 41 ms a point, nearly all of it device load (1046 MOSFETs) |
 | `conv_4p05` at tt, the conversion run alone | about 26 min to 16.5 ns with the logic (run by hand; before the co-simulation fix it never finished, see `doc/failures/cosim_wide_port.rst`) |
 | the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
-| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 6 minutes) | conv_0p3 700 s, conv_4p05 935 s, conv_12p9 1317 s, conv_1p7 1703 s |
-| `dll_lock` closed loop in that run | 891 s (tt), 870 s (ff_cold) |
-| `lap_capture`, 22 runs (the capture flip-flop's two flip-point searches and four captures) | about 27 min at tt and 22 min at ff_cold with five other runs beside it; at ss_hot it stops after its first run |
-| `conv_1p27`, `conv_1p47` at tt, the conversion run alone, with three other conversions beside them | 1171 s and 1275 s |
+| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 6 minutes) | conv_0p3 1038 s, conv_4p05 1459 s, conv_12p9 2033 s, conv_1p7 2683 s |
+| `dll_lock` closed loop in that run | 1055 s (tt), 1057 s (ff_cold) |
+| `lap_capture`, 22 runs (the capture flip-flop's two flip-point searches and four captures) | 1500 s at tt and 1227 s at ff_cold in the CI run of this landing (the runs' own times); at ss_hot it stops after its first run |
+| `conv_1p27`, `conv_1p47` at tt, the conversion run alone, in the CI run of this landing | 1001 s and 1154 s |
 
-The `.ci/run` on a clean clone of this landing (commit 3f0abc6, with an empty HOME) took about 45 minutes of
-wall time on 8 cores (2317 s in the tdc configuration's rows, 198 s in the Vernier core's) and ended with
-SIGNOFF OPEN for both configurations; its longest run was `conv_1p7` at tt. The conversion benches' limits
-are 45 to 100 minutes (`signoff/tdc.toml`), sized from the run times above.
+The `.ci/run` on a clean clone of this landing (commit 1f27237, with an empty HOME and no lock folder beside
+the clone, so its lock check compared nothing) took 60 minutes of wall time on 8 cores (3348 s in the tdc
+configuration's rows, 218 s in the Vernier core's) and ended with SIGNOFF OPEN for both configurations; its
+longest run was `conv_1p7` at tt. The conversion benches' limits are 45 to 100 minutes (`signoff/tdc.toml`),
+sized from the run times above.
 
 ## Layout of the repository
 
