@@ -1,16 +1,12 @@
 * Capture flip-flop flip points in the coarse capture
 .include netlist/coarse_capture.spice
+.include benches/ring_phases.spice
 
 * PH2 rises at tclock (Y's fourth count, b1 falls) and 400 ps later (fifth count, b0 rises)
 .param tclock=0.6n
 .param width=150p
 .param tstrobe=0.85n
 .param tend=1.6n
-
-.subckt tapdrv a y vdd vss
-xa a m vdd vss logic_buf
-xb m y vdd vss logic_buf
-.ends
 
 vdd vdd 0 {vdd}
 

@@ -2,6 +2,7 @@
 .include netlist/coarse_capture.spice
 .include netlist/vernier_core.spice
 .include netlist/fine_stage.spice
+.include benches/ring_phases.spice
 
 * The ring's first edge (PH1) comes one tap driver after tstart; width is a phase pulse's flat top
 .param tstart=0.2n
@@ -10,27 +11,11 @@
 .param width=125p
 .param vtune=0.58
 
-.subckt tapdrv a y vdd vss
-xa a m vdd vss logic_buf
-xb m y vdd vss logic_buf
-.ends
-
 vdd vdd 0 {vdd}
 vtune vctrl 0 {vtune}
 
-* Ring phases, pulses of one element plus the reset delay, 100 ps apart, through tap drivers
-vp1 s1 0 pulse(0 {vdd} {tstart} 25p 25p {width} 400p)
-vp2 s2 0 pulse(0 {vdd} {tstart+100p} 25p 25p {width} 400p)
-vp3 s3 0 pulse(0 {vdd} {tstart+200p} 25p 25p {width} 400p)
-vp4 s4 0 pulse(0 {vdd} {tstart+300p} 25p 25p {width} 400p)
-r1 s1 t1 100
-r2 s2 t2 100
-r3 s3 t3 100
-r4 s4 t4 100
-xt1 t1 ph1 vdd 0 tapdrv
-xt2 t2 ph2 vdd 0 tapdrv
-xt3 t3 ph3 vdd 0 tapdrv
-xt4 t4 ph4 vdd 0 tapdrv
+* Ring phases 100 ps apart through tap drivers
+xring ph1 ph2 ph3 ph4 vdd 0 ring_phases tstart={tstart} width={width}
 
 * STOP through its input buffer, gate open from START, logic outputs through logic_buf
 vstop ustop 0 pwl(0 0 {tstop} 0 {tstop+30p} {vdd})

@@ -2,27 +2,13 @@
 .param tstop_off=150p
 .param tlap=400p tstart=0.4n tstop={tstart+0.8n+tstop_off} tend=3.2n
 
-.subckt tapdrv a y vdd vss
-xa a m vdd vss logic_buf
-xb m y vdd vss logic_buf
-.ends
+.include benches/ring_phases.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * Ring phases, pulses of one element plus the reset delay (150 ps), 100 ps apart
-vp1 s1 0 pulse(0 {vdd} {tstart} 25p 25p 125p {tlap})
-vp2 s2 0 pulse(0 {vdd} {tstart+100p} 25p 25p 125p {tlap})
-vp3 s3 0 pulse(0 {vdd} {tstart+200p} 25p 25p 125p {tlap})
-vp4 s4 0 pulse(0 {vdd} {tstart+300p} 25p 25p 125p {tlap})
-r1 s1 t1 100
-r2 s2 t2 100
-r3 s3 t3 100
-r4 s4 t4 100
-xt1 t1 ph1 vdd vss tapdrv
-xt2 t2 ph2 vdd vss tapdrv
-xt3 t3 ph3 vdd vss tapdrv
-xt4 t4 ph4 vdd vss tapdrv
+xring ph1 ph2 ph3 ph4 vdd vss ring_phases tstart={tstart} width=125p period={tlap}
 
 * STOP, gate open, gate clear from the logic
 vstop ss 0 pulse(0 {vdd} {tstop} 25p 25p 3n 20n)
