@@ -45,7 +45,8 @@ delayed phase that the sampled code k steers into it, once stop_d has opened its
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn), at tt unless the row says otherwise, from runs
-made while designing (`signoff sim ... --corner C`). None of them is signed off.
+made while designing (`signoff sim ... --corner C`) unless the row names the CI run of this landing. None of them
+is signed off.
 
 | quantity | figure | run | bound |
 |---|---|---|---|
