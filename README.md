@@ -193,14 +193,14 @@ Measured on this machine, one thread per ngspice run, at tt.
 | whole circuit with the logic, first 1.5 ns, by hand | 127 s: 3120 time points, 3.0 Newton iterations a point, 41 ms a point, nearly all of it device load (1046 MOSFETs) |
 | `conv_4p05` at tt, the conversion run alone | about 26 min to 16.5 ns with the logic (run by hand; before the co-simulation fix it never finished, see `doc/failures/cosim_wide_port.rst`) |
 | the whole core's operating point, with the loop's nodes held | about 1 to 2 min (ngspice's transient operating point) |
-| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 6 minutes) | conv_0p3 1038 s, conv_4p05 1459 s, conv_12p9 2033 s, conv_1p7 2683 s |
-| `dll_lock` closed loop in that run | 1055 s (tt), 1057 s (ff_cold) |
-| `lap_capture`, 22 runs (the capture flip-flop's two flip-point searches and four captures) | 1500 s at tt and 1227 s at ff_cold in the CI run of this landing (the runs' own times); at ss_hot it stops after its first run |
-| `conv_1p27`, `conv_1p47` at tt, the conversion run alone, in the CI run of this landing | 1001 s and 1154 s |
+| conversion runs at tt in the CI run of this landing (ngspice's conversion run alone, after the lock search and the DLL's start of about 6 minutes) | conv_0p3 1191 s, conv_4p05 1537 s, conv_12p9 2027 s, conv_1p7 2722 s |
+| `dll_lock` closed loop in that run | 1418 s (tt), 1483 s (ff_cold) |
+| `lap_capture`, 22 runs (the capture flip-flop's two flip-point searches and four captures) | 1339 s at tt and 1055 s at ff_cold in the CI run of this landing (the runs' own times); at ss_hot it stops after its first run |
+| `conv_1p27`, `conv_1p47` at tt, the conversion run alone, in the CI run of this landing | 923 s and 1091 s |
 
-The `.ci/run` on a clean clone of this landing (commit 1f27237, with an empty HOME and no lock folder beside
-the clone, so its lock check compared nothing) took 60 minutes of wall time on 8 cores (3348 s in the tdc
-configuration's rows, 218 s in the Vernier core's) and ended with SIGNOFF OPEN for both configurations; its
+The `.ci/run` on a clean clone of this landing (commit 668d6db, with an empty HOME and the lock beside the
+clone, which its lock check passed) took 65 minutes of wall time on 8 cores (3642 s in the tdc configuration's
+rows, 246 s in the Vernier core's) and ended with SIGNOFF OPEN for both configurations; its
 longest run was `conv_1p7` at tt. The conversion benches' limits are 45 to 100 minutes (`signoff/tdc.toml`),
 sized from the run times above.
 
